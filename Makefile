@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := ota bias scnet latch
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlist rtl test logic selftest signoff sweeps crossings offset200 plots clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist
+	xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/netlist $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
+
+rtl: build/ctrl.vvp
+
+build/ctrl.vvp: rtl/bitco_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# TESTS
+test:
+	$(PYTHON) -m pytest -q tests
+
+logic: rtl
+	bash tb/run_logic.sh
+
+# MAIN JOB
+selftest: all
+	signoff sim signoff/bitco.toml system --corner tt
+
+signoff: all
+	signoff run signoff/bitco.toml
+
+# LONGER SWEEPS
+sweeps: crossings offset200
+
+crossings: all
+	$(PYTHON) -m measure.sweeps crossings doc/runs/crossings.md
+
+offset200: all
+	$(PYTHON) -m measure.sweeps offset200 doc/runs/offset200.md
+
+plots: all
+	$(PYTHON) -m measure.plots doc/img
+
+clean:
+	rm -rf build
