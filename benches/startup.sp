@@ -1,0 +1,38 @@
+bitco start-up: supplies ramp from zero with power-down released, rst_req low
+.include spice/bitco_amp.spice
+.include spice/bitco.spice
+.include benches/common.spice
+.include benches/controller.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLIES
+* Both supplies and the reference's own supply ramp over {ramp}; vcm and the test levels are there from
+* zero. A power-on reset holds rst_n low until the ramp has ended.
+vdda vdda 0 pwl(0 0 {ramp} {vdd})
+vddd vddd 0 pwl(0 0 {ramp} {vddd})
+vsup_ref sup_ref 0 pwl(0 0 {ramp} {vdd})
+vrstn rst_n 0 pwl(0 0 {ramp + 20n} 0 {ramp + 20.1n} {vddd})
+
+* REQUESTS
+vpdreq pd_req 0 0
+vrstreq rst_req 0 0
+vselreq1 sel_req1 0 0
+vselreq0 sel_req0 0 0
+vstart st_start 0 0
+
+* SIGNAL INPUTS
+vin_src vin_s 0 0.9
+rinp vin_s vinp 100
+rinn vin_s vinn 100
+
+.csparam stop = {ramp + 1.5u}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 100p $&stop 0 200p
+wrdata startup.txt v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,18 @@
+bitco supply current, amplifier active
+.include spice/bitco_amp.spice
+.include spice/bitco.spice
+.include benches/common.spice
+.include benches/idle.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vpd pd_s 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vdda) i(vddd)
+tran 20p 500n 0 50p
+wrdata current.txt i(vdda) i(vddd)
+.endc
+.end

@@ -1,0 +1,48 @@
+bitco wake-up from power-down into unity feedback
+.include spice/bitco_amp.spice
+.include spice/bitco.spice
+.include benches/common.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vsup_ref sup_ref 0 {vdd}
+
+* SEQUENCE
+* Power-down until 200 ns, then release with Cf shorted and vcm selected, as the controller's wake phase.
+* The latch is attached and clocked but disabled.
+vpd pd_s 0 pwl(0 {vddd} 200n {vddd} 200.1n 0)
+vrst rst_s 0 {vddd}
+vsel1 sel1_s 0 0
+vsel0 sel0_s 0 {vddd}
+vclk clk_s 0 pulse(0 {vddd} 1n 100p 100p 4.9n 10n)
+ven en_s 0 0
+xbpd pd_s 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
+xbrst rst_s 0 0 vddd vddd rst_cf sky130_fd_sc_hd__buf_2
+xbsel1 sel1_s 0 0 vddd vddd sel1 sky130_fd_sc_hd__buf_2
+xbsel0 sel0_s 0 0 vddd vddd sel0 sky130_fd_sc_hd__buf_2
+xbclk clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+xben en_s 0 0 vddd vddd cmp_en sky130_fd_sc_hd__buf_2
+
+* SIGNAL INPUTS
+vin_src vin_s 0 0.9
+rinp vin_s vinp 100
+rinn vin_s vinn 100
+
+* DEVICE
+xdut vdda vddd 0 iref vcm vinp vinn vrefp vrefn outp outn pd rst_cf sel1 sel0 clk cmp_en cmp bitco
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.option reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pd) v(outp) v(outn) BIAS_SAVES
+tran 20p 1200n 0 50p
+wrdata wake.txt v(pd) v(outp) v(outn) BIAS_SAVES
+.endc
+.end

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through the plan by hand and reported only faults that they could show. The first round
+gave R1 to R8. A second reading of the plan gave S1 to S4. Each row names the test or run that
+covers it; figures are in the README's table of results.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 20/0.5 lvt pair (2.44 mV) with 25/0.5 lvt loads referred at 0.6 (3.3 mV) gives 4.2 mV of
+       offset sigma, above the 3 mV limit.
+     - binding row
+     - Pair W L of at least 36 um2, pfet_01v8 load sources of at least 50 um2 each, CMFB steering a
+       small share of the load.
+     - ``offset`` row, 30 fixed-seed samples at each corner; ``make offset200`` for 200 samples.
+   * - R2
+     - The adaptive bias holds the pair at V_DSAT + 50 mV, where g_m r_o is about 22; with L = 0.5
+       throughout the smallest slope over 0.8 Vpp is 49.6 dB.
+     - binding row
+     - Cascodes at L of at least 0.5, load sources pfet_01v8 at L of at least 1, lvt load cascodes
+       at L = 1.
+     - ``dc_gain`` row at every corner; the ``dcgain`` bench prints V_DS - V_DSAT of each stack
+       device at both swing ends.
+   * - R3
+     - Sized at 1.62 V slow and cold, the PMOS stack leaves saturation at 0.99 V output fast, hot and
+       at 1.62 V, where V_DSAT is largest.
+     - binding row at a crossing
+     - PMOS stack sized at ff, 85 C, 1.62 V; the load cascode gate comes from a replica of the stack.
+     - ``make crossings`` runs ``dcgain`` fast, hot and at 1.62 V.
+   * - R4
+     - An lvt CMFB pair needs 0.7 V of V_GS slow and cold, so at a 0.7 V output its tail has no
+       headroom and the CM error grows to about 65 mV at the swing edges.
+     - risk to gain and start-up
+     - Native nfet_03v3_nvt CMFB pairs, the fixed load share set from the replica.
+     - ``cmloop`` row; the ``dcgain`` bench prints the output common mode at both sweep ends.
+   * - R5
+     - After a supply ramp with power-down released and rst_cf low, charge conservation leaves the
+       gates near 0.44 V and the loop latches with the output CM at 1.44 V.
+     - binding row
+     - In power-down Cf is shorted, Cin sits on vcm and the outputs are clamped to vcm; the
+       controller holds rst_cf high while rst_n is low and after every fall of pd or release of
+       rst_n; no native switch whose terminals can fall to its gate-low level.
+     - ``startup`` row at 1 us and 100 us ramps with the controller.
+   * - R6
+     - A StrongARM clocked every cycle kicks about 0.8 mV per edge into each output, enough to break
+       the 1 mV wake-up criterion and the error sample at 100 ns.
+     - risk to wake-up and function
+     - cmp_en only around the step; small latch input devices; the clock reaches the StrongARM
+       through an integrated clock gate.
+     - ``system`` bench prints ``kick_mv``; ``wake`` runs with the latch clocked and disabled.
+   * - R7
+     - With 10 uA per bias branch, the large PMOS gate nodes take about 100 to 280 ns to slew on
+       wake, which leaves too little of the 300 ns budget.
+     - binding row
+     - At least 20 uA in the branches that drive large PMOS gates.
+     - ``wakeup`` row; the ``wake`` bench prints each bias node's time to 1%.
+   * - R8
+     - At 90 uA a 20/0.5 pair gives 1.11 mS fast and hot, which allows 73 to 79 MHz with the real
+       output load.
+     - stretch row
+     - Pair of W/L about 80; extra length in the load sources, not in the load cascodes.
+     - ``ugf`` row at every corner with scnet and latch on the outputs.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With cmp_en high for only the last preset clock, the pass bit reads the SR latch's state from
+       before the preset, so a good part fails its second self-test.
+     - risk to self-test
+     - cmp_en rises three clocks before the step, so the sample at the step edge is a fresh
+       decision.
+     - ``system`` bench runs two self-tests in a row; the controller bench does too.
+   * - S2
+     - A 30-clock wake hold keeps Cf shorted past 300 ns, so a mission sample that relies on the
+       300 ns wake-up loses its charge.
+     - risk to mission use
+     - The mission wake hold is 25 clocks; sel may move one clock after rst_cf falls.
+     - Controller bench (hold length); ``system`` bench mission wake-up and sample.
+   * - S3
+     - The self-test releases the step state 10 to 20 ns after the 100 ns error sample, so the
+       settled reference is missing and a slow tail passes.
+     - binding row
+     - The step state is held for 50 clocks; the settled value is taken over its last 20%.
+     - ``function`` and ``function_typical`` rows.
+   * - S4
+     - The 100 MHz clock keeps running into the controller and latch in power-down, tens of uA from
+       vddd against a 1 uA budget that only vdda is measured for.
+     - risk to power-down current
+     - The controller gates its own clock while idle in power-down; the latch's clock passes an
+       integrated clock gate.
+     - ``pd`` bench prints vddd and total current; the controller bench checks the gated clock.

@@ -1,0 +1,16 @@
+* Bitco amplifier: telescopic OTA with its bias generator
+
+.subckt bitco_amp vdda vss iref vcm ginp ginn outp outn pd
+xbias vdda vss iref pd vbn_tail vbp_load vbp_cas bias
+xota vdda vss vcm ginp ginn outp outn pd vbn_tail vbp_load vbp_cas ota
+
+* ESTIMATED WIRE LOADS
+* Taken out once the core is drawn and extracted.
+cw_vbn_tail vbn_tail vss 15f
+cw_vbp_load vbp_load vss 15f
+cw_vbp_cas vbp_cas vss 15f
+cw_ginp ginp vss 10f
+cw_ginn ginn vss 10f
+cw_outp outp vss 20f
+cw_outn outn vss 20f
+.ends bitco_amp
