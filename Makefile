@@ -4,7 +4,7 @@ CELLS := ota bias scnet latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist rtl test logic selftest signoff sweeps crossings offset200 plots clean
+.PHONY: all netlist schematics rtl test logic selftest signoff sweeps crossings offset200 plots clean
 
 all: netlist rtl
 
@@ -14,6 +14,11 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist
 	xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
+
+# SCHEMATICS
+# Kept out of all, which netlists the committed files.
+schematics:
+	for cell in $(CELLS); do $(PYTHON) cells/gen/$$cell.py cells/$$cell.sch || exit 1; done
 
 rtl: build/ctrl.vvp
 

@@ -20,7 +20,9 @@ xbframe st_frame_a 0 0 vddd vddd st_frame sky130_fd_sc_hd__buf_2
 
 * CLOCK
 vclk clk_s 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
-xbclk clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+* The clock driver is the bench's, on a supply of its own, so that vddd holds only the IP's current.
+vclock_sup clock_sup 0 {vddd}
+xbclk clk_s 0 0 clock_sup clock_sup clk sky130_fd_sc_hd__clkbuf_4
 
 * DEVICE
 xdut vdda vddd 0 iref vcm vinp vinn vrefp vrefn outp outn pd rst_cf sel1 sel0 clk cmp_en cmp bitco

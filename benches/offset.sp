@@ -3,7 +3,7 @@ bitco input offset, held in unity feedback by the Cf reset
 .include spice/bitco.spice
 .include benches/common.spice
 .include benches/idle.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vpd pd_s 0 0
 

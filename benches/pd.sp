@@ -3,7 +3,7 @@ bitco supply current in power-down
 .include spice/bitco.spice
 .include benches/common.spice
 .include benches/idle.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vpd pd_s 0 {vddd}
 

@@ -2,7 +2,7 @@ bitco settling of the 0.4 V differential test step
 .include spice/bitco_amp.spice
 .include spice/bitco.spice
 .include benches/common.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -21,7 +21,9 @@ xbpd pd_s 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 xbrst rst_s 0 0 vddd vddd rst_cf sky130_fd_sc_hd__buf_2
 xbsel1 sel1_s 0 0 vddd vddd sel1 sky130_fd_sc_hd__buf_2
 xbsel0 sel0_s 0 0 vddd vddd sel0 sky130_fd_sc_hd__buf_2
-xbclk clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+* The clock driver is the bench's, on a supply of its own, so that vddd holds only the IP's current.
+vclock_sup clock_sup 0 {vddd}
+xbclk clk_s 0 0 clock_sup clock_sup clk sky130_fd_sc_hd__clkbuf_4
 xben en_s 0 0 vddd vddd cmp_en sky130_fd_sc_hd__buf_2
 
 * SIGNAL INPUTS

@@ -3,7 +3,7 @@ bitco start-up: supplies ramp from zero with power-down released, rst_req low
 .include spice/bitco.spice
 .include benches/common.spice
 .include benches/controller.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
 * Both supplies and the reference's own supply ramp over {ramp}; vcm and the test levels are there from

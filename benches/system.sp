@@ -3,7 +3,7 @@ bitco whole circuit with its controller: two self-tests, then a mission wake-up 
 .include spice/bitco.spice
 .include benches/common.spice
 .include benches/controller.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
 vdda vdda 0 {vdd}

@@ -2,7 +2,7 @@ bitco wake-up from power-down into unity feedback
 .include spice/bitco_amp.spice
 .include spice/bitco.spice
 .include benches/common.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -22,7 +22,9 @@ xbpd pd_s 0 0 vddd vddd pd sky130_fd_sc_hd__buf_2
 xbrst rst_s 0 0 vddd vddd rst_cf sky130_fd_sc_hd__buf_2
 xbsel1 sel1_s 0 0 vddd vddd sel1 sky130_fd_sc_hd__buf_2
 xbsel0 sel0_s 0 0 vddd vddd sel0 sky130_fd_sc_hd__buf_2
-xbclk clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+* The clock driver is the bench's, on a supply of its own, so that vddd holds only the IP's current.
+vclock_sup clock_sup 0 {vddd}
+xbclk clk_s 0 0 clock_sup clock_sup clk sky130_fd_sc_hd__clkbuf_4
 xben en_s 0 0 vddd vddd cmp_en sky130_fd_sc_hd__buf_2
 
 * SIGNAL INPUTS
@@ -41,8 +43,8 @@ cloadn outn 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(outp) v(outn) BIAS_SAVES
+save v(pd) v(outp) v(outn) v(xdut.xamp.vbn_tail) v(xdut.xamp.vbp_load) v(xdut.xamp.vbp_cas) v(xdut.xamp.xota.vcasn)
 tran 20p 1200n 0 50p
-wrdata wake.txt v(pd) v(outp) v(outn) BIAS_SAVES
+wrdata wake.txt v(pd) v(outp) v(outn) v(xdut.xamp.vbn_tail) v(xdut.xamp.vbp_load) v(xdut.xamp.vbp_cas) v(xdut.xamp.xota.vcasn)
 .endc
 .end
