@@ -50,6 +50,7 @@ offset200: all
 	$(PYTHON) -m measure.sweeps offset200 doc/runs/offset200.md
 
 plots: all
+	for bench in system settle loop; do signoff sim signoff/bitco.toml $$bench --corner tt || exit 1; done
 	$(PYTHON) -m measure.plots doc/img
 
 clean:

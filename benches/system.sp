@@ -11,14 +11,15 @@ vddd vddd 0 {vddd}
 vsup_ref sup_ref 0 {vdd}
 
 * REQUESTS
-* Self-tests start at 35 ns and 1005 ns from mission power-down. At 2000 ns the mission wakes with
+* Self-tests start at 55 ns and 1005 ns from mission power-down; a request in the two clocks after
+* rst_n rises is not seen, because the controller is still leaving reset. At 2000 ns the mission wakes with
 * the signal selected, keeps rst_req until 290 ns after the wake, and moves sel to vcm at 300 ns.
 vrstn rst_n 0 pwl(0 0 20n 0 20.1n {vddd})
 vpdreq pd_req 0 pwl(0 {vddd} 2000n {vddd} 2000.1n 0)
 vrstreq rst_req 0 pwl(0 {vddd} 2290n {vddd} 2290.1n 0)
 vselreq1 sel_req1 0 0
 vselreq0 sel_req0 0 pwl(0 {vddd} 1990n {vddd} 1990.1n 0 2300n 0 2300.1n {vddd})
-vstart st_start 0 pwl(0 0 32n 0 32.1n {vddd} 38n {vddd} 38.1n 0 1002n 0 1002.1n {vddd} 1008n {vddd} 1008.1n 0)
+vstart st_start 0 pwl(0 0 52n 0 52.1n {vddd} 58n {vddd} 58.1n 0 1002n 0 1002.1n {vddd} 1008n {vddd} 1008.1n 0)
 
 * SIGNAL INPUTS
 * 0.2 V differential, sampled by the mission wake-up.

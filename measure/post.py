@@ -149,9 +149,15 @@ def system(folder):
         figures["count_error_clk"].append(abs(count * CLOCK_PERIOD - zero) / CLOCK_PERIOD)
         figures["t_zero_ns"].append(zero * 1e9)
         figures["kick_mv"].append(1e3 * max(kicks) if kicks else float("nan"))
+    result = {"pass": min(figures["pass"]), "count": max(figures["count"])}
+    for name in ("error_pct", "count_error_clk", "kick_mv"):
+        result[name] = max(figures[name])
+    for number, values in enumerate(zip(*figures.values()), start=1):
+        for name, value in zip(figures, values):
+            result[f"{name}_{number}"] = value
     sample = mean_over(t, vod, t[-1] - 50e-9, t[-1])
-    figures["mission_error_pct"] = 100 * abs(sample - MISSION_SAMPLE) / MISSION_SAMPLE
-    return figures
+    result["mission_error_pct"] = 100 * abs(sample - MISSION_SAMPLE) / MISSION_SAMPLE
+    return result
 
 
 def startup(folder):

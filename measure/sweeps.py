@@ -9,25 +9,37 @@ CROSSING_CORNERS = ["ss_cold", "ff_hot_low_supply", "ff_hot_passives_high", "ss_
                     "sf_hot_low_supply", "fs_cold_high_supply"]
 CROSSING_BENCHES = ["dcgain", "loop", "settle", "wake", "pd"]
 WORKERS = 4
-RUN_LINE = re.compile(r"^(\w+) (\S+): (.*)$")
+RUN_LINE = re.compile(r"^(\w+) ([^:]+): (.*)$")
+SPREAD = re.compile(r"^(\S+?)\.\.(\S+)\(sigma (\S+)\)$")  # min..max(sigma s) of a mismatch run
+
+
+def parse_run(stdout, bench):
+    """Figures of one bench from signoff sim's output, and the items that could not be read."""
+    figures, problems = {}, []
+    for line in stdout.splitlines():
+        match = RUN_LINE.match(line)
+        if not match or match.group(1) != bench:
+            continue
+        for item in match.group(3).split(", "):
+            name, _, value = item.partition("=")
+            spread = SPREAD.match(value)
+            try:
+                values = [float(v) for v in (spread.groups() if spread else [value])]
+            except ValueError:
+                problems.append(item)
+                continue
+            figures.setdefault(name, []).extend(values)
+    if not figures:
+        problems.append(f"no figures of {bench}")
+    return figures, problems
 
 
 def simulate(config, bench, corner, *options):
     """Figures printed by one signoff sim run, or the reason it gave none."""
     command = ["signoff", "sim", config, bench, "--corner", corner, *options]
     run = subprocess.run(command, capture_output=True, text=True)
-    figures, problems = {}, []
-    for line in run.stdout.splitlines():
-        match = RUN_LINE.match(line)
-        if not match or match.group(1) != bench:
-            continue
-        for item in match.group(3).split(", "):
-            name, _, value = item.partition("=")
-            try:
-                figures.setdefault(name, []).append(float(value))
-            except ValueError:
-                problems.append(item)
-    if run.returncode != 0 or not figures:
+    figures, problems = parse_run(run.stdout, bench)
+    if run.returncode != 0:
         problems.append(f"exit {run.returncode}: {run.stdout.strip().splitlines()[-1:] or run.stderr.strip()}")
     return figures, problems
 
@@ -54,13 +66,14 @@ def offset200(report):
     figures, problems = simulate("signoff/bitco.toml", "offset", "tt", "--samples", "200")
     values = figures.get("vos_mv", [])
     lines = ["# Offset, 200 samples", "", "Schematic run of the `offset` bench at tt by `make offset200`.", ""]
-    if len(values) > 1:
-        mean = sum(values) / len(values)
-        sigma = (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
-        lines.append(f"Samples {len(values)}, mean {mean:.3f} mV, sigma {sigma:.3f} mV (limit 3 mV).")
+    if len(values) == 3:
+        low, high, sigma = values
+        lines.append(f"Offset from {low:.3f} to {high:.3f} mV, sigma {sigma:.3f} mV of 200 samples (limit 3 mV).")
+    else:
+        problems.append("no sigma in the run's output")
     lines.append(f"Problems: {'; '.join(problems) or 'none'}.")
     Path(report).write_text("\n".join(lines) + "\n")
-    return len(values) == 200 and not problems
+    return not problems and values[2] <= 3
 
 
 def main(argv):

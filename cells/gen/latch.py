@@ -14,8 +14,8 @@ PINS = [
 # Standard cell row: name, cell, (inputs, output), (x, y), reason
 SECTIONS = [
     ("CLOCK GATE", (0, -200), [], [
-        ("xgate", "dlclkp_2", ("clk", "cmp_en", "ck"), (0, 0),
-         "enable latched while clk is low, so only whole pulses pass; 2x drives the tail and resets directly"),
+        ("xgate", "and2_2", ("clk", "cmp_en", "ck"), (0, 0),
+         "static while cmp_en is low, so a running clk costs no vddd current in power-down; 2x drives the tail and resets"),
     ]),
     ("STRONGARM", (0, 200), [], [
         ("Minp", "nfet_01v8_lvt", 0.84, 0.15, 2, 1, ("dip", "inp", "tail", "vss"), (0, 600),
