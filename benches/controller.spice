@@ -19,7 +19,8 @@ xbsdo st_sdo_a 0 0 vddd vddd st_sdo sky130_fd_sc_hd__buf_2
 xbframe st_frame_a 0 0 vddd vddd st_frame sky130_fd_sc_hd__buf_2
 
 * CLOCK
-vclk clk_s 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
+.param clock_start = 5n
+vclk clk_s 0 pulse(0 {vddd} {clock_start} 100p 100p 4.9n 10n)
 * The clock driver is the bench's, on a supply of its own, so that vddd holds only the IP's current.
 vclock_sup clock_sup 0 {vddd}
 xbclk clk_s 0 0 clock_sup clock_sup clk sky130_fd_sc_hd__clkbuf_4

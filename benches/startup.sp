@@ -13,6 +13,11 @@ vddd vddd 0 pwl(0 0 {ramp} {vddd})
 vsup_ref sup_ref 0 pwl(0 0 {ramp} {vdd})
 vrstn rst_n 0 pwl(0 0 {ramp + 20n} 0 {ramp + 20.1n} {vddd})
 
+* CLOCK START
+* The controller sits in reset through the ramp, so the clock starts at its end. A clock during
+* the ramp would only cost run time.
+.param clock_start = {ramp + 5n}
+
 * REQUESTS
 vpdreq pd_req 0 0
 vrstreq rst_req 0 0
@@ -32,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 100p $&stop 0 200p
+tran 100p $&stop 0 1n
 wrdata startup.txt v(outp) v(outn)
 .endc
 .end

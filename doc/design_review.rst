@@ -50,15 +50,16 @@ First round
        gates near 0.44 V and the loop latches with the output CM at 1.44 V.
      - binding row
      - In power-down Cf is shorted, Cin sits on vcm and the outputs are clamped to vcm; the
-       controller holds rst_cf high while rst_n is low and after every fall of pd or release of
-       rst_n; no native switch whose terminals can fall to its gate-low level.
-     - ``startup`` row at 1 us and 100 us ramps with the controller.
+       controller holds pd and rst_cf high while rst_n is low, and rst_cf for 25 clocks after
+       every fall of pd; no native switch whose terminals can fall to its gate-low level.
+     - ``startup`` row at 1 us and 100 us ramps with the controller, pd_req and rst_req low and
+       rst_n released 20 ns after the ramp. A ramp with no power-on reset on rst_n is not run.
    * - R6
      - A StrongARM clocked every cycle kicks about 0.8 mV per edge into each output, enough to break
        the 1 mV wake-up criterion and the error sample at 100 ns.
      - risk to wake-up and function
-     - cmp_en only around the step; small latch input devices; the clock reaches the StrongARM
-       through an integrated clock gate.
+     - cmp_en only around the step; small latch input devices; the StrongARM clock is clk AND
+       cmp_en, so the latch is not clocked while cmp_en is low.
      - ``system`` bench prints ``kick_mv``; ``wake`` runs with the latch clocked and disabled.
    * - R7
      - With 10 uA per bias branch, the large PMOS gate nodes take about 100 to 280 ns to slew on
@@ -91,13 +92,15 @@ Second round
      - risk to self-test
      - cmp_en rises three clocks before the step, so the sample at the step edge is a fresh
        decision.
-     - ``system`` bench runs two self-tests in a row; the controller bench does too.
+     - ``system`` bench runs two self-tests in a row and the ``selftest`` row takes the lower pass
+       bit; the controller bench runs two as well.
    * - S2
      - A 30-clock wake hold keeps Cf shorted past 300 ns, so a mission sample that relies on the
        300 ns wake-up loses its charge.
      - risk to mission use
      - The mission wake hold is 25 clocks; sel may move one clock after rst_cf falls.
-     - Controller bench (hold length); ``system`` bench mission wake-up and sample.
+     - Controller bench (hold length); project row ``mission_sample`` on the ``system`` bench,
+       which wakes the mission with rst_req falling at 290 ns and sel moving at 300 ns.
    * - S3
      - The self-test releases the step state 10 to 20 ns after the 100 ns error sample, so the
        settled reference is missing and a slow tail passes.
@@ -108,6 +111,9 @@ Second round
      - The 100 MHz clock keeps running into the controller and latch in power-down, tens of uA from
        vddd against a 1 uA budget that only vdda is measured for.
      - risk to power-down current
-     - The controller gates its own clock while idle in power-down; the latch's clock passes an
-       integrated clock gate.
-     - ``pd`` bench prints vddd and total current; the controller bench checks the gated clock.
+     - The controller gates its own clock while idle in power-down. The latch's clock is gated by
+       an AND with cmp_en, which is static while cmp_en is low; an integrated clock gate drew
+       0.8 uA from vddd fast and hot (doc/failures).
+     - Project row ``pd_total`` (vdda plus vddd within 1 uA at 85 C, clock running) on the ``pd``
+       bench; the controller's own transistors are not in that run, and the controller bench
+       (``make logic``) checks that its gated clock stops.

@@ -5,12 +5,14 @@ from pathlib import Path
 import numpy as np
 
 from measure.figures import (crossing_time, decode_frames, mean_over, min_slope_gain_db, phase_margin,
-                             rising_edges, settling_time, tian_loop_gain, unity_gain_frequency)
+                             rising_edges, settling_time, tian_loop_gain, unity_gain_frequency, value_at)
 from measure.waves import MeasureError, column, read_table
 
 CLOCK_PERIOD = 10e-9
 SETTLE_SHARE = 1e-3
 MISSION_SAMPLE = 0.2
+TEST_STEP = 0.4
+STEP_HOLD = 480e-9
 OUTPUT_COMMON_MODE = 0.9
 
 
@@ -38,6 +40,8 @@ def settle(folder):
     t, vod = column(table, "time"), differential(table)
     step = edge_after(table, "v(sel0)", 400e-9)
     initial, final, time = step_settling(t, vod, step, 480e-9)
+    if abs(final - initial) < TEST_STEP / 2:
+        raise MeasureError(f"step of {final - initial:.4g} V, not the {TEST_STEP:.4g} V test step")
     return {"t_settle_ns": time * 1e9, "step_v": final - initial}
 
 
@@ -78,14 +82,34 @@ def supply(folder):
     return {"i_vdda_ua": current["vdda"], "i_vddd_ua": current["vddd"]}
 
 
+STACK = {"m1": "xm1a.msky130_fd_pr__nfet_01v8_lvt", "m3": "xm3.msky130_fd_pr__nfet_01v8",
+         "m5": "xm5.msky130_fd_pr__pfet_01v8", "m7": "xm7.msky130_fd_pr__pfet_01v8_lvt",
+         "m9": "xm9.msky130_fd_pr__nfet_01v8"}
+SWING_EDGE = 0.4
+
+
 def dcgain(folder):
+    """Smallest gain over the swing, and the saturation margin of one side's stack and the output
+    common mode at each swing edge."""
     table = read_table(folder / "dcgain.txt")
     vid = column(table, "v(ginp)") - column(table, "v(ginn)")
-    return {"gain_db": min_slope_gain_db(vid, differential(table), 0.8)}
+    vod = differential(table)
+    result = {"gain_db": min_slope_gain_db(vid, vod, 2 * SWING_EDGE)}
+    order = np.argsort(vod)
+    if np.any(np.diff(vod[order]) <= 0) or np.any(np.diff(vid[order]) <= 0):
+        raise MeasureError("the output does not rise steadily with the input")
+    common = (column(table, "v(outp)") + column(table, "v(outn)")) / 2
+    for edge, label in ((SWING_EDGE, "plus"), (-SWING_EDGE, "minus")):
+        for name, device in STACK.items():
+            vds = np.abs(column(table, f"@m.xamp.xota.{device}[vds]"))
+            vdsat = np.abs(column(table, f"@m.xamp.xota.{device}[vdsat]"))
+            result[f"{name}_margin_{label}_mv"] = 1e3 * value_at(vod[order], (vds - vdsat)[order], edge)
+        result[f"vocm_{label}_v"] = value_at(vod[order], common[order], edge)
+    return result
 
 
 def injection(table, side):
-    """Differential voltage or current of the probe pair, as complex numbers."""
+    """Differential or common-mode voltage or current of the probe pair, as complex numbers."""
     def pair(name):
         p = column(table, f"{name}p_re") + 1j * column(table, f"{name}p_im")
         n = column(table, f"{name}n_re") + 1j * column(table, f"{name}n_im")
@@ -94,18 +118,23 @@ def injection(table, side):
 
 
 def loop_gain(folder, prefix, side):
-    voltage = injection(read_table(folder / f"{prefix}_v.txt"), side)
-    current = injection(read_table(folder / f"{prefix}_i.txt"), side)
-    f = column(read_table(folder / f"{prefix}_v.txt"), "frequency")
+    """Tian's loop gain from the voltage run PREFIX_v.txt and the current run PREFIX_i.txt. Side a
+    drives the break (the network at the gates) and side b senses it; in flows into side a, ib into b."""
+    voltage_table = read_table(folder / f"{prefix}_v.txt")
+    current_table = read_table(folder / f"{prefix}_i.txt")
+    f = column(voltage_table, "frequency")
+    if not np.array_equal(f, column(current_table, "frequency")):
+        raise MeasureError(f"{prefix}: the two runs have different frequencies")
+    voltage, current = injection(voltage_table, side), injection(current_table, side)
     return f, tian_loop_gain(voltage("va"), voltage("vb"), current("in"), current("ib"))
 
 
 def loop(folder):
     result = {}
-    for prefix, name in (("half", "pm_deg"), ("unity", "pm_unity_deg")):
+    for prefix, label in (("half", ""), ("unity", "_unity")):
         f, gain = loop_gain(folder, prefix, "differential")
-        result[name] = phase_margin(f, gain)
-        result[name.replace("pm", "fc_mhz").replace("_deg", "")] = unity_gain_frequency(f, gain) / 1e6
+        result[f"pm{label}_deg"] = phase_margin(f, gain)
+        result[f"fc{label}_mhz"] = unity_gain_frequency(f, gain) / 1e6
     return result
 
 
@@ -116,9 +145,16 @@ def cmloop(folder):
 
 
 def ac(folder):
+    """Open-loop gain as output over gate voltage, both differential, taken in the closed loop."""
     table = read_table(folder / "ac.txt")
     f = column(table, "frequency")
-    gain = column(table, "vod_re") + 1j * column(table, "vod_im")
+    output = column(table, "vod_re") + 1j * column(table, "vod_im")
+    gate = column(table, "vgd_re") + 1j * column(table, "vgd_im")
+    if np.any(gate == 0):
+        raise MeasureError("gate voltage is zero")
+    gain = output / gate
+    if gain[0].real <= 0:
+        raise MeasureError(f"open-loop gain {gain[0]:.4g} at the lowest frequency is not positive")
     return {"ugf_mhz": unity_gain_frequency(f, gain) / 1e6, "a0_db": 20 * np.log10(abs(gain[0]))}
 
 
@@ -137,9 +173,12 @@ def system(folder):
     for (count, passed), step in zip(frames, steps):
         clock = clock_edges[clock_edges < step][-1]
         initial = mean_over(t, vod, step - 10e-9, step - 1e-9)
-        final = mean_over(t, vod, step + 440e-9, step + 480e-9)
+        final = mean_over(t, vod, step + 440e-9, step + STEP_HOLD)
+        if final - initial > -TEST_STEP / 2:
+            raise MeasureError(f"step of {final - initial:.4g} V, not the falling {TEST_STEP:.4g} V test step")
+        hold = (t >= step) & (t <= step + STEP_HOLD)
         error = abs(np.interp(step + 100e-9, t, vod) - final) / abs(final - initial)
-        zero = crossing_time(t, vod, 0.0, rising=False, after=step) - clock
+        zero = crossing_time(t[hold], vod[hold], 0.0, rising=False) - clock
         enabled = clock_edges[(clock_edges > step - 40e-9) & (clock_edges < clock - 1e-9)]
         kicks = [abs(np.interp(edge + 1e-9, t, wave) - np.interp(edge - 0.2e-9, t, wave))
                  for edge in enabled for wave in (column(table, "v(outp)"), column(table, "v(outn)"))]
@@ -164,7 +203,8 @@ def startup(folder):
     table = read_table(folder / "startup.txt")
     t = column(table, "time")
     common = (column(table, "v(outp)") + column(table, "v(outn)")) / 2
-    return {"vocm_error_mv": 1e3 * abs(mean_over(t, common, t[-1] - 50e-9, t[-1]) - OUTPUT_COMMON_MODE),
+    offset = mean_over(t, common, t[-1] - 50e-9, t[-1]) - OUTPUT_COMMON_MODE
+    return {"vocm_error_mv": 1e3 * abs(offset), "vocm_offset_mv": 1e3 * offset,
             "vod_mv": 1e3 * mean_over(t, differential(table), t[-1] - 50e-9, t[-1])}
 
 

@@ -1,10 +1,11 @@
+import os
 import subprocess
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LIB = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}
 
 # DEVICES AT THEIR WORKING POINTS

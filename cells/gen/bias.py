@@ -21,8 +21,8 @@ SECTIONS = [
          "reference 10 uA, the tail unit"),
     ]),
     ("LOAD REPLICA", (1750, -420), [], [
-        ("M5D", "pfet_01v8", 31.8, 1, 3, 1, ("dl", "vbp_load", "vdda", "vdda"), (1750, -300),
-         "31.6 uA from the sink in ota at M5 density; 31.8 centres the CMFB share over corners"),
+        ("M5D", "pfet_01v8", 31.92, 1, 3, 1, ("dl", "vbp_load", "vdda", "vdda"), (1750, -300),
+         "31.6 uA from the sink in ota at M5 density; 31.92 centres the output common mode between ss and ff"),
         ("M7D", "pfet_01v8_lvt", 50, 1, 5, 1, ("vbp_load", "vbp_cas", "dl", "vdda"), (1750, -50),
          "M7 density, so M5D sees the V_SD of M5"),
     ]),

@@ -1,0 +1,542 @@
+import numpy as np
+import pytest
+
+from measure.post import (differential, edge_after, main, pd, report, settle, startup, step_settling, supply,
+                          supply_average, system, wake)
+from measure.waves import MeasureError, read_table
+
+NS = 1e-9
+HIGH = 1.8
+EDGE = 0.1 * NS
+
+
+# TABLES
+
+def write_table(folder, name, columns):
+    names = list(columns)
+    data = np.column_stack([columns[key] for key in names])
+    header = " ".join(f"{key:<17}" for key in names)
+    np.savetxt(folder / name, data, fmt="% .10e", header=header, comments=" ")
+
+
+def logic(changes, start=0):
+    """Breakpoints of a 0 to 1.8 V wave taking each (time, level) in turn, edges of 100 ps centred on the time."""
+    times, volts, level = [0.0], [HIGH * start], start
+    for moment, new in changes:
+        if new != level:
+            times += [moment - EDGE / 2, moment + EDGE / 2]
+            volts += [HIGH * level, HIGH * new]
+            level = new
+    return np.array(times), np.array(volts), level
+
+
+def grid(stop, step, *extra):
+    """Uniform times plus every breakpoint, rounded to 1 ps so that no two rows share a time."""
+    times = np.concatenate([np.arange(0, stop + step / 2, step), *extra])
+    return np.unique(np.round(times[(times >= 0) & (times <= stop)] * 1e12)) / 1e12
+
+
+def sample(t, points):
+    times, volts, level = points
+    return np.interp(t, np.append(times, t[-1] + 1), np.append(volts, HIGH * level))
+
+
+def garble(path, row):
+    lines = path.read_text().splitlines()
+    lines[row] = lines[row].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def rewrite(path, change):
+    write_table(path.parent, path.name, change(read_table(path)))
+
+
+def swap_outputs(path):
+    rewrite(path, lambda table: {**table, "v(outp)": table["v(outn)"], "v(outn)": table["v(outp)"]})
+
+
+def drop_column(path, name):
+    lines = [line.split() for line in path.read_text().splitlines()]
+    keep = [index for index, key in enumerate(lines[0]) if key != name]
+    path.write_text("\n".join(" ".join(words[index] for index in keep) for words in lines) + "\n")
+
+
+# HELPERS
+
+def test_differential_is_outp_minus_outn():
+    table = {"v(outp)": np.array([1.0, 0.7]), "v(outn)": np.array([0.8, 1.1])}
+    assert differential(table) == pytest.approx([0.2, -0.4])
+    with pytest.raises(MeasureError):
+        differential({"v(outp)": np.array([1.0, 0.7])})
+
+
+def test_edge_after_takes_the_asked_direction():
+    t = grid(500 * NS, 1 * NS)
+    wave = sample(t, logic([(100 * NS, 1), (300 * NS, 0), (400 * NS, 1)]))
+    table = {"time": t, "v(pd)": wave}
+    assert edge_after(table, "v(pd)", 50 * NS) == pytest.approx(100 * NS, abs=1e-12)
+    assert edge_after(table, "v(pd)", 50 * NS, rising=False) == pytest.approx(300 * NS, abs=1e-12)
+    assert edge_after(table, "v(pd)", 150 * NS) == pytest.approx(400 * NS, abs=1e-12)
+    with pytest.raises(MeasureError):
+        edge_after(table, "v(pd)", 350 * NS, rising=False)
+
+
+def test_step_settling_of_known_exponential():
+    t = grid(800 * NS, 0.25 * NS)
+    vod = np.where(t < 200 * NS, 0.3, 0.1 + 0.2 * np.exp(-(t - 200 * NS) / (15 * NS)))
+    initial, final, time = step_settling(t, vod, 200 * NS, 480 * NS)
+    assert initial == pytest.approx(0.3, abs=1e-9)
+    assert final == pytest.approx(0.1, abs=1e-9)
+    # 0.2 exp(-x / tau) falls to 0.2 mV at x = tau ln 1000
+    assert time == pytest.approx(15 * NS * np.log(1000), abs=0.05 * NS)
+
+
+# SETTLING
+
+SETTLE_STEP = 500.05 * NS
+
+
+def settle_table(folder, tau, glitch=None, stepped=True, noise=0.0):
+    sel0 = logic([(300.05 * NS, 0), (SETTLE_STEP, 1)], start=1)
+    t = grid(1000 * NS, 0.25 * NS, sel0[0])
+    negative = 0.2 * (1 - np.exp(-np.clip(t - 300.05 * NS, 0, None) / (5 * NS)))
+    vod = np.where(t < SETTLE_STEP, negative, -0.2 + 0.4 * np.exp(-np.clip(t - SETTLE_STEP, 0, None) / tau))
+    if not stepped:
+        vod = negative + noise * np.random.default_rng(5).standard_normal(t.size)
+    if glitch is not None:
+        vod = vod + np.where((t > glitch) & (t < glitch + 5 * NS), 1e-3, 0)
+    write_table(folder, "settle.txt", {"time": t, "v(sel0)": sample(t, sel0),
+                                       "v(outp)": 0.9 + vod / 2, "v(outn)": 0.9 - vod / 2})
+    return folder / "settle.txt"
+
+
+def test_settle_of_known_exponential(tmp_path):
+    settle_table(tmp_path, 10 * NS)
+    result = settle(tmp_path)
+    assert result["t_settle_ns"] == pytest.approx(10 * np.log(1000), abs=0.05)
+    assert result["step_v"] == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_settle_catches_factor_of_two(tmp_path):
+    settle_table(tmp_path, 20 * NS)
+    assert settle(tmp_path)["t_settle_ns"] == pytest.approx(20 * np.log(1000), abs=0.05)
+
+
+def test_settle_last_excursion_inside_hold_counts(tmp_path):
+    settle_table(tmp_path, 10 * NS, glitch=SETTLE_STEP + 200 * NS)
+    assert settle(tmp_path)["t_settle_ns"] == pytest.approx(205, abs=0.3)
+
+
+def test_settle_ignores_excursion_after_hold(tmp_path):
+    settle_table(tmp_path, 10 * NS, glitch=SETTLE_STEP + 485 * NS)
+    assert settle(tmp_path)["t_settle_ns"] == pytest.approx(10 * np.log(1000), abs=0.05)
+
+
+def test_settle_with_swapped_outputs_reverses_step(tmp_path):
+    path = settle_table(tmp_path, 10 * NS)
+    swap_outputs(path)
+    assert settle(tmp_path)["step_v"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_settle_never_settled_fails(tmp_path):
+    settle_table(tmp_path, 100 * NS)
+    with pytest.raises(MeasureError):
+        settle(tmp_path)
+
+
+def test_settle_output_that_never_steps_fails(tmp_path):
+    settle_table(tmp_path, 10 * NS, stepped=False, noise=10e-6)
+    with pytest.raises(MeasureError):
+        settle(tmp_path)
+
+
+def test_settle_equal_outputs_fail(tmp_path):
+    path = settle_table(tmp_path, 10 * NS)
+    rewrite(path, lambda table: {**table, "v(outn)": table["v(outp)"]})
+    with pytest.raises(MeasureError):
+        settle(tmp_path)
+
+
+def test_settle_bad_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        settle(tmp_path)
+    path = settle_table(tmp_path, 10 * NS)
+    drop_column(path, "v(sel0)")
+    with pytest.raises(MeasureError):
+        settle(tmp_path)
+    path = settle_table(tmp_path, 10 * NS)
+    garble(path, 1000)
+    with pytest.raises(MeasureError):
+        settle(tmp_path)
+
+
+# WAKE-UP
+
+RELEASE = 200 * NS
+
+
+def wake_table(folder, tau_p, tau_n, bias=True):
+    pd_wave = logic([(RELEASE, 0)], start=1)
+    t = grid(1200 * NS, 0.5 * NS, pd_wave[0])
+    after = np.clip(t - RELEASE, 0, None)
+    columns = {"time": t, "v(pd)": sample(t, pd_wave),
+               "v(outp)": 0.91 * (1 - np.exp(-after / tau_p)), "v(outn)": 0.89 * (1 - np.exp(-after / tau_n))}
+    if bias:
+        columns["v(xdut.xamp.vbn_tail)"] = 0.6 * (1 - np.exp(-after / (5 * NS)))
+        columns["v(xdut.xamp.xota.vcasn)"] = 1.2 + 0.6 * np.exp(-after / (8 * NS))
+    write_table(folder, "wake.txt", columns)
+    return folder / "wake.txt"
+
+
+def test_wake_takes_slower_output_outp(tmp_path):
+    wake_table(tmp_path, 20 * NS, 10 * NS, bias=False)
+    # 0.91 exp(-x / tau) falls to 1 mV at x = tau ln 910
+    assert wake(tmp_path) == {"t_wake_ns": pytest.approx(20 * np.log(910), abs=0.05)}
+
+
+def test_wake_takes_slower_output_outn(tmp_path):
+    wake_table(tmp_path, 10 * NS, 20 * NS, bias=False)
+    assert wake(tmp_path)["t_wake_ns"] == pytest.approx(20 * np.log(890), abs=0.05)
+
+
+def test_wake_bias_nodes_settle_to_one_percent(tmp_path):
+    wake_table(tmp_path, 20 * NS, 10 * NS)
+    result = wake(tmp_path)
+    assert set(result) == {"t_wake_ns", "t_bias_xamp_vbn_tail_ns", "t_bias_xamp_xota_vcasn_ns"}
+    # 0.6 V steps into 1% of 0.6 V and of 1.2 V
+    assert result["t_bias_xamp_vbn_tail_ns"] == pytest.approx(5 * np.log(100), abs=0.05)
+    assert result["t_bias_xamp_xota_vcasn_ns"] == pytest.approx(8 * np.log(50), abs=0.05)
+
+
+def test_wake_never_settled_fails(tmp_path):
+    wake_table(tmp_path, 20 * NS, 300 * NS)
+    with pytest.raises(MeasureError):
+        wake(tmp_path)
+
+
+def test_wake_bad_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        wake(tmp_path)
+    path = wake_table(tmp_path, 20 * NS, 10 * NS)
+    drop_column(path, "v(pd)")
+    with pytest.raises(MeasureError):
+        wake(tmp_path)
+    path = wake_table(tmp_path, 20 * NS, 10 * NS)
+    drop_column(path, "v(outn)")
+    with pytest.raises(MeasureError):
+        wake(tmp_path)
+    path = wake_table(tmp_path, 20 * NS, 10 * NS)
+    garble(path, 5)
+    with pytest.raises(MeasureError):
+        wake(tmp_path)
+
+
+# SUPPLY CURRENT
+
+def current_table(folder, vdda, vddd, stop=500 * NS):
+    """Currents as ngspice gives them, negative out of each supply's positive terminal."""
+    t = grid(stop, 0.5 * NS)
+    surge = 40e-6 * np.exp(-t / (20 * NS))
+    ripple = 0.2e-6 * np.sin(2 * np.pi * t / (10 * NS))
+    # clock spikes of 20 uA over 1 ns at 5 ns past every 10 ns, 1 uA on average
+    spikes = 20e-6 * np.clip(1 - np.abs((t % (10 * NS)) - 5 * NS) / (0.5 * NS), 0, None)
+    write_table(folder, "current.txt", {"time": t, "i(vdda)": -(vdda + surge + ripple),
+                                        "i(vddd)": -(vddd + spikes)})
+    return folder / "current.txt"
+
+
+def test_pd_currents_of_known_value(tmp_path):
+    current_table(tmp_path, 0.35e-6, 0.12e-6)
+    result = pd(tmp_path)
+    assert result["i_vdda_ua"] == pytest.approx(0.35, abs=1e-4)
+    assert result["i_vddd_ua"] == pytest.approx(1.12, abs=1e-4)
+    assert result["i_total_ua"] == pytest.approx(1.47, abs=1e-4)
+
+
+def test_supply_currents_of_known_value(tmp_path):
+    current_table(tmp_path, 520e-6, 3.1e-6)
+    assert supply(tmp_path) == {"i_vdda_ua": pytest.approx(520, abs=1e-3), "i_vddd_ua": pytest.approx(4.1, abs=1e-3)}
+
+
+def test_supply_current_sign_follows_ngspice(tmp_path):
+    path = current_table(tmp_path, 520e-6, 3.1e-6)
+    assert supply_average(tmp_path, "current.txt", 300e-9, 500e-9) == {
+        "vdda": pytest.approx(520, abs=1e-3), "vddd": pytest.approx(4.1, abs=1e-3)}
+    rewrite(path, lambda table: {name: wave if name == "time" else -wave for name, wave in table.items()})
+    assert supply(tmp_path) == {"i_vdda_ua": pytest.approx(-520, abs=1e-3), "i_vddd_ua": pytest.approx(-4.1, abs=1e-3)}
+
+
+def test_supply_short_run_fails(tmp_path):
+    current_table(tmp_path, 520e-6, 3.1e-6, stop=450 * NS)
+    with pytest.raises(MeasureError):
+        supply(tmp_path)
+    with pytest.raises(MeasureError):
+        pd(tmp_path)
+
+
+def test_supply_bad_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        pd(tmp_path)
+    path = current_table(tmp_path, 0.35e-6, 0.12e-6)
+    drop_column(path, "i(vddd)")
+    with pytest.raises(MeasureError):
+        pd(tmp_path)
+    with pytest.raises(MeasureError):
+        supply(tmp_path)
+    path = current_table(tmp_path, 0.35e-6, 0.12e-6)
+    garble(path, 700)
+    with pytest.raises(MeasureError):
+        supply(tmp_path)
+
+
+# START-UP
+
+def startup_table(folder, outp, outn):
+    t = grid(2500 * NS, 1 * NS)
+    rise = 1 - np.exp(-t / (100 * NS))
+    bump = np.where((t > 1500 * NS) & (t < 1600 * NS), 0.05, 0)
+    write_table(folder, "startup.txt", {"time": t, "v(outp)": outp * rise + bump, "v(outn)": outn * rise})
+    return folder / "startup.txt"
+
+
+def test_startup_common_mode_above(tmp_path):
+    startup_table(tmp_path, 0.92, 0.89)
+    result = startup(tmp_path)
+    assert result["vocm_error_mv"] == pytest.approx(5, abs=1e-3)
+    assert result["vocm_offset_mv"] == pytest.approx(5, abs=1e-3)
+    assert result["vod_mv"] == pytest.approx(30, abs=1e-3)
+
+
+def test_startup_common_mode_below_and_negative_vod(tmp_path):
+    startup_table(tmp_path, 0.87, 0.88)
+    result = startup(tmp_path)
+    assert result["vocm_error_mv"] == pytest.approx(25, abs=1e-3)
+    assert result["vocm_offset_mv"] == pytest.approx(-25, abs=1e-3)
+    assert result["vod_mv"] == pytest.approx(-10, abs=1e-3)
+
+
+def test_startup_bad_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        startup(tmp_path)
+    path = startup_table(tmp_path, 0.92, 0.89)
+    drop_column(path, "v(outn)")
+    with pytest.raises(MeasureError):
+        startup(tmp_path)
+    path = startup_table(tmp_path, 0.92, 0.89)
+    garble(path, 2000)
+    with pytest.raises(MeasureError):
+        startup(tmp_path)
+
+
+# SELF-TEST
+
+PERIOD = 10 * NS
+FIRST_EDGE = 5.15 * NS
+OUTPUT_DELAY = 0.2 * NS
+MISSION = 200                                           # clock edge after pd_req falls at 2000 ns
+MISSION_OUTPUT = 0.203
+RESET_OFFSET = -1e-3
+
+
+def clock_edge(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def output_change(index):
+    return clock_edge(index) + OUTPUT_DELAY
+
+
+def self_test(count, passed, tau, kick_p, kick_n):
+    return {"count": count, "pass": passed, "tau": tau, "kick_p": kick_p, "kick_n": kick_n}
+
+
+KICK_SHAPE = np.array([0, 0.1, 1.1, 1.2]) * NS
+
+
+def kick(t, edge, size):
+    return size * np.interp(t, edge + KICK_SHAPE, [0, 1, 1, 0])
+
+
+def system_table(folder, tests, starts=(5, 100), stepped=True):
+    """Two self-tests accepted at clock edges `starts`, then the mission wake-up, as the controller runs them."""
+    # Phase p of a test is registered at edge start + p and reaches the outputs OUTPUT_DELAY later.
+    changes = {"clk": [], "sel1": [], "sel0": [], "st_frame": [], "st_sdo": [], "pd": []}
+    for index in range(270):
+        changes["clk"] += [(clock_edge(index), 1), (clock_edge(index) + 5 * NS, 0)]
+    for test, start in zip(tests, starts):
+        bits = [int(bit) for bit in f"{test['count']:08b}"] + [test["pass"]]
+        changes["pd"] += [(output_change(start), 0), (output_change(start + 90), 1)]
+        changes["sel1"] += [(output_change(start + 30), 1), (output_change(start + 90), 0)]
+        changes["sel0"] += [(output_change(start + 30), 0), (output_change(start + 40), 1)]
+        changes["st_frame"] += [(output_change(start + 81), 1), (output_change(start + 90), 0)]
+        changes["st_sdo"] += [(output_change(start + 81 + index), bit) for index, bit in enumerate(bits)]
+        changes["st_sdo"] += [(output_change(start + 90), 0)]
+    changes["pd"] += [(output_change(MISSION), 0)]
+    changes["sel0"] += [(output_change(MISSION), 0), (output_change(MISSION + 30), 1)]
+    first = {"clk": 0, "sel1": 0, "sel0": 1, "st_frame": 0, "st_sdo": 0, "pd": 1}
+    waves = {name: logic(changes[name], first[name]) for name in changes}
+
+    # KICKBACK EDGES
+    # The latch kicks the outputs on the three enabled edges before the step. A larger common-mode
+    # kick on the edges just outside them and on falling edges must be left out of kick_mv.
+    kicks = []
+    for test, start in zip(tests, starts):
+        for phase in (37, 38, 39):
+            kicks += [(clock_edge(start + phase), test["kick_p"], test["kick_n"])]
+            kicks += [(clock_edge(start + phase) + 5 * NS, 5e-3, 5e-3)]
+        kicks += [(clock_edge(start + 36), 5e-3, 5e-3), (clock_edge(start + 40), 5e-3, 5e-3)]
+
+    fine = [np.arange(0, 120 * NS, 0.25 * NS) + output_change(start + 40) for start in starts]
+    t = grid(2700 * NS, 2 * NS, *[wave[0] for wave in waves.values()], *fine,
+             *[edge + KICK_SHAPE for edge, _, _ in kicks])
+
+    # DIFFERENTIAL OUTPUT
+    vod = np.zeros_like(t)
+    for test, start in zip(tests, starts):
+        negative, step, end = output_change(start + 30), output_change(start + 40), output_change(start + 90)
+        level = 0.2 * (1 - np.exp(-(step - negative) / (5 * NS)))
+        response = -0.2 + (level + 0.2) * np.exp(-(t - step) / test["tau"]) if stepped else np.full_like(t, level)
+        held = np.interp(end, t, response)
+        vod = np.where((t >= negative) & (t < step), 0.2 * (1 - np.exp(-(t - negative) / (5 * NS))), vod)
+        vod = np.where((t >= step) & (t < end), response, vod)
+        reset = RESET_OFFSET + (held - RESET_OFFSET) * np.exp(-(t - end) / (5 * NS))
+        vod = np.where((t >= end) & (t < end + 200 * NS), reset, vod)
+    sampled = output_change(MISSION + 29)
+    vod = np.where(t >= sampled, MISSION_OUTPUT * (1 - np.exp(-(t - sampled) / (5 * NS))), vod)
+
+    outp, outn = 0.9 + vod / 2, 0.9 - vod / 2
+    for edge, size_p, size_n in kicks:
+        outp = outp + kick(t, edge, size_p)
+        outn = outn + kick(t, edge, size_n)
+    columns = {"time": t, "v(clk)": sample(t, waves["clk"]), "v(sel1)": sample(t, waves["sel1"]),
+               "v(sel0)": sample(t, waves["sel0"]), "v(outp)": outp, "v(outn)": outn}
+    columns.update({f"v({name})": sample(t, waves[name]) for name in ("st_frame", "st_sdo", "pd")})
+    write_table(folder, "system.txt", columns)
+    return folder / "system.txt"
+
+
+FAST = self_test(count=4, passed=0, tau=20 * NS, kick_p=0.7e-3, kick_n=0.3e-3)
+SLOW = self_test(count=1, passed=1, tau=30 * NS, kick_p=0.4e-3, kick_n=0.9e-3)
+
+
+def expected(test):
+    # -0.2 + 0.4 exp(-x / tau) crosses zero at tau ln 2 after the step, which follows its edge by OUTPUT_DELAY
+    zero = OUTPUT_DELAY + test["tau"] * np.log(2)
+    return {"pass": test["pass"], "count": test["count"], "error_pct": 100 * np.exp(-100 * NS / test["tau"]),
+            "count_error_clk": abs(test["count"] * PERIOD - zero) / PERIOD, "t_zero_ns": zero / NS,
+            "kick_mv": 1e3 * max(test["kick_p"], test["kick_n"])}
+
+
+def assert_figures(result, figures, suffix=""):
+    for name, value in figures.items():
+        tolerance = {"error_pct": 1e-3 * value, "t_zero_ns": 0.01, "count_error_clk": 1e-3, "kick_mv": 1e-3}
+        assert result[name + suffix] == pytest.approx(value, abs=tolerance.get(name, 0)), name + suffix
+
+
+@pytest.mark.parametrize("order", [(FAST, SLOW), (SLOW, FAST)], ids=["fast_first", "slow_first"])
+def test_system_reports_each_test_and_the_worst(tmp_path, order):
+    system_table(tmp_path, order)
+    result = system(tmp_path)
+    for number, test in enumerate(order, start=1):
+        assert_figures(result, expected(test), f"_{number}")
+    # FAST has the lower pass, the higher count and the larger count error, SLOW the larger error and kick
+    assert_figures(result, {"pass": 0, "count": 4, "error_pct": expected(SLOW)["error_pct"],
+                            "count_error_clk": expected(FAST)["count_error_clk"], "kick_mv": 0.9})
+    assert result["mission_error_pct"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_system_frame_bits_msb_first(tmp_path):
+    system_table(tmp_path, [self_test(128, 1, 20 * NS, 0.5e-3, 0.5e-3), self_test(3, 0, 20 * NS, 0.5e-3, 0.5e-3)])
+    result = system(tmp_path)
+    assert (result["count_1"], result["pass_1"], result["count_2"], result["pass_2"]) == (128, 1, 3, 0)
+
+
+def test_system_with_swapped_outputs_fails(tmp_path):
+    swap_outputs(system_table(tmp_path, [FAST, SLOW]))
+    with pytest.raises(MeasureError):
+        system(tmp_path)
+
+
+def test_system_step_without_frame_fails(tmp_path):
+    path = system_table(tmp_path, [FAST, SLOW])
+    rewrite(path, lambda table: {**table, "v(st_frame)": np.where(table["time"] > 1000 * NS, 0, table["v(st_frame)"])})
+    with pytest.raises(MeasureError):
+        system(tmp_path)
+
+
+def test_system_frame_without_step_fails(tmp_path):
+    path = system_table(tmp_path, [FAST, SLOW])
+    rewrite(path, lambda table: {**table, "v(sel1)": 0 * table["v(sel1)"]})
+    with pytest.raises(MeasureError):
+        system(tmp_path)
+
+
+def test_system_run_ending_inside_frame_fails(tmp_path):
+    path = system_table(tmp_path, [FAST, SLOW])
+    rewrite(path, lambda table: {name: wave[table["time"] < 1850 * NS] for name, wave in table.items()})
+    with pytest.raises(MeasureError):
+        system(tmp_path)
+
+
+def test_system_output_that_never_steps_fails(tmp_path):
+    system_table(tmp_path, [self_test(255, 0, 20 * NS, 0.5e-3, 0.3e-3)] * 2, stepped=False)
+    with pytest.raises(MeasureError):
+        report(system(tmp_path))
+
+
+def test_system_bad_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        system(tmp_path)
+    for name in ("v(clk)", "v(sel1)", "v(sel0)", "v(outn)", "v(st_frame)", "v(st_sdo)"):
+        path = system_table(tmp_path, [FAST, SLOW])
+        drop_column(path, name)
+        with pytest.raises(MeasureError):
+            system(tmp_path)
+    path = system_table(tmp_path, [FAST, SLOW])
+    garble(path, 3000)
+    with pytest.raises(MeasureError):
+        system(tmp_path)
+
+
+# REPORT
+
+def test_report_lines_and_lists():
+    assert report({"t_settle_ns": 69.0775527898, "pass": 1, "counts": [3, 255]}) == [
+        "t_settle_ns = 69.0776", "pass = 1", "counts = 3", "counts = 255"]
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), [1.0, float("nan")]])
+def test_report_refuses_value_that_is_not_finite(value):
+    with pytest.raises(MeasureError):
+        report({"t_settle_ns": 1.0, "kick_mv": value})
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    settle_table(tmp_path, 10 * NS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["post", "settle"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(lines) == {"t_settle_ns", "step_v"}
+    assert float(lines["t_settle_ns"]) == pytest.approx(10 * np.log(1000), abs=0.05)
+
+
+def test_main_fails_on_missing_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for bench in ("settle", "wake", "pd", "supply", "system", "startup"):
+        assert main(["post", bench]) == 1
+        output = capsys.readouterr()
+        assert output.out == ""
+        assert f"measure: {bench}:" in output.err
+
+
+def test_main_fails_on_garbled_table(tmp_path, monkeypatch):
+    garble(current_table(tmp_path, 0.35e-6, 0.12e-6), 900)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["post", "pd"]) == 1
+
+
+def test_main_usage(capsys):
+    assert main(["post"]) == 2
+    assert main(["post", "nonsense"]) == 2
+    assert main(["post", "settle", "extra"]) == 2
+    assert "usage" in capsys.readouterr().err

@@ -1,0 +1,95 @@
+# Bitco
+
+Bitco is a fully differential telescopic cascode OTA on SKY130 for the duty-cycled switched-capacitor
+front end of a sensor-interface chip. It wakes from power-down and settles a 0.4 V differential step
+to 0.1% within 100 ns, from 1.62 to 1.98 V and -40 to 85 C, with 0.9 V input and output common mode
+and 2 pF on each output. The IP carries its own 1 pF input and feedback capacitors, a StrongARM latch
+on its outputs and a small SystemVerilog controller, so it can test its own wake-up and step response
+and report the result on a serial port.
+
+The input pair is nfet_01v8_lvt with NMOS cascodes and a PMOS cascode load. An adaptive cascode bias
+sets the NMOS cascode gate from a diode-connected device (M10) that stands on the pair's common source,
+so that V_GS10 = V_GS3 + V_DSAT1 + 50 mV and the pair stays saturated as its common source moves with
+supply and corner. Continuous-time CMFB with native nfet_03v3_nvt pairs steers a small share of the
+load, whose fixed share comes from a replica in the bias generator.
+
+## Block diagram
+
+```
+              vbn_tail, vbp_load, vbp_cas
+ iref --> [ bias ] ------------------------+
+ pd ----> [      ]                         v
+                                   +---------------+  outp, outn   +-------+
+ vcm ----------------------------->| ota           |------+------->| latch |--- cmp ---+
+                                   | pair, M10,    |      |        +-------+           |
+                  ginp, ginn       | cascodes,     |      |          ^ clk, cmp_en     |
+ vinp, vinn --> [ scnet      ] --->| load, CMFB    |      |          |                 v
+ vrefp, vrefn-> [ Cin, Cf,   ] <---+---------------+------+     +-------------------------+
+ vcm ---------> [ select,    ] <-- rst_cf, sel, pd -------------| bitco_ctrl (SystemVerilog)|--> st_sdo
+                [ Cf reset   ]                                  | clk 100 MHz               |--> st_frame
+                                                                +-------------------------+
+```
+
+| block | view | file |
+|---|---|---|
+| `ota` | xschem leaf: pair, cascodes, M10 and its feed, load, tail, CMFB, output clamps | cells/ota.sch |
+| `bias` | xschem leaf: switched reference, mirrors, load replica, cascode gate, clamps | cells/bias.sch |
+| `scnet` | xschem leaf: Cin and Cf (sky130_fd_pr__cap_mim_m3_1, 1 pF a side), input select, Cf reset | cells/scnet.sch |
+| `latch` | xschem leaf: StrongARM with SR latch on vddd, clock gated by cmp_en | cells/latch.sch |
+| `bitco_amp`, `bitco` | SPICE tops with estimated wire loads | spice/ |
+| `bitco_ctrl` | SystemVerilog controller, run in ngspice through d_cosim with Icarus | rtl/bitco_ctrl.sv |
+
+The four schematics are typed out by the scripts in cells/gen/ (`make schematics`), which hold each
+device's size and the reason for it. Sizes come from the kit probes of `python3 sizing/size_ota.py`.
+
+## Results
+
+RESULTS_TABLE
+
+## Running
+
+Two commands cover normal use:
+
+| command | what it does |
+|---|---|
+| `make selftest` | the main job: the whole circuit with its controller at typical, two self-tests and a mission wake-up; prints the count, the pass bit and the error at 100 ns (`system tt: pass=..., count=..., error_pct=...`) |
+| `make test` | the project's tests (measurement code, schematic generators, controller in co-simulation) |
+
+`make` builds the netlists and the controller, `make logic` runs the controller's Icarus benches,
+`make signoff` runs the whole sign-off, and `make plots` redraws the figures in doc/img. Longer sweeps
+are `make crossings` and `make offset200`; they write their results, failures included, to doc/runs/.
+`.ci/run` installs what it needs, builds everything, runs `make test` and `signoff run` on each
+configuration in signoff/, and prints signoff/pending.
+
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice with its
+Icarus co-simulation library, xschem, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Python
+packages are in requirements.txt.
+
+`signoff run signoff/bitco.toml` ends with one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list (signoff/pending), which holds every row,
+cell and planted fault that is not built or not met yet, each with its reason.
+
+## Controller
+
+| port | direction | use |
+|---|---|---|
+| clk | in | 100 MHz; the controller gates its own clock while idle in power-down |
+| rst_n | in | asynchronous reset; pd and rst_cf are high while it is low |
+| pd_req, rst_req, sel_req[1:0] | in | mission power-down, Cf reset and input select, passed through outside the self-test |
+| st_start | in | starts a self-test; must be high over a rising clk edge at least two edges after rst_n rises |
+| cmp | in | latch decision |
+| pd, rst_cf, sel[1:0], cmp_en | out | to the analog blocks through kit buffers on vddd |
+| st_sdo, st_frame | out | serial report: count[7:0] MSB first, then pass, while st_frame is high |
+
+A self-test wakes the amplifier for 30 clocks in unity feedback, presets the output to +0.2 V
+differential for 10 clocks, and then steps the input so that the output moves to -0.2 V. cmp_en rises
+three clocks before the step and falls at the flip. The count is the number of clocks from the step to
+the first sample that reads cmp low, and pass is set when cmp read high at the step and the count lies
+from 1 to 4. The step state is held for 50 clocks, so the settled output can be measured, and the
+report is shifted out in the last 9 of them. After every fall of pd and after reset, rst_cf stays
+high for 25 clocks; sel may move one clock after rst_cf falls.
+
+## Documents
+
+- doc/design_review.rst: the faults found in the plan and what covers each.
+- doc/failures/: one note for each design failure found so far, with its cause and fix.
