@@ -44,7 +44,10 @@ First round
        headroom and the CM error grows to about 65 mV at the swing edges.
      - risk to gain and start-up
      - Native nfet_03v3_nvt CMFB pairs, the fixed load share set from the replica.
-     - ``cmloop`` row; the ``dcgain`` bench prints the output common mode at both sweep ends.
+     - ``cm_phase_margin`` row, the worst of the CM loop at zero and at the +-0.4 V swing edges; the
+       ``cmloop`` bench also prints its DC gain at +-0.8 V, and the ``dcgain`` bench the output
+       common mode at both swing edges. The CM loop gain is only 6 to 11 dB inside the swing
+       (doc/failures/cm-error-under-mismatch.md).
    * - R5
      - After a supply ramp with power-down released and rst_cf low, charge conservation leaves the
        gates near 0.44 V and the loop latches with the output CM at 1.44 V.

@@ -138,10 +138,31 @@ def loop(folder):
     return result
 
 
+CM_POINTS = (("cm0", "_zero", 0.0), ("cm_p04", "_plus", 0.4), ("cm_m04", "_minus", -0.4),
+             ("cm_p08", "_plus08", 0.8), ("cm_m08", "_minus08", -0.8))
+CM_RANGE = ("cm0", "cm_p04", "cm_m04")
+
+
 def cmloop(folder):
-    f, gain = loop_gain(folder, "cm", "common")
-    return {"pm_deg": phase_margin(f, gain), "fc_mhz": unity_gain_frequency(f, gain) / 1e6,
-            "dc_gain_db": 20 * np.log10(abs(gain[0]))}
+    """Common-mode loop gain at each differential output of CM_POINTS. The phase margin is the
+    worst over the output range (zero and the +-0.4 V swing edges); at +-0.8 V, beyond the range,
+    only the DC loop gain and the output common mode are printed."""
+    result, margins = {}, []
+    for prefix, label, target in CM_POINTS:
+        op = read_table(folder / f"{prefix}_op.txt", min_rows=1)
+        vod = float(column(op, "vod")[0])
+        if abs(vod - target) > 0.05:
+            raise MeasureError(f"{prefix}: differential output {vod:.4g} V, not near {target:.4g} V")
+        f, gain = loop_gain(folder, prefix, "common")
+        result[f"dc_gain{label}_db"] = 20 * np.log10(abs(gain[0]))
+        result[f"vocm{label}_v"] = float(column(op, "vocm")[0])
+        if prefix in CM_RANGE:
+            result[f"pm{label}_deg"] = phase_margin(f, gain)
+            result[f"fc{label}_mhz"] = unity_gain_frequency(f, gain) / 1e6
+            margins.append(result[f"pm{label}_deg"])
+    result["pm_deg"] = min(margins)
+    result["fc_mhz"] = result["fc_zero_mhz"]
+    return result
 
 
 def ac(folder):

@@ -7,14 +7,15 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+def read_table(path, min_rows=2):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale; an operating
+    point table has one row."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows")
+    if len(lines) < 1 + min_rows:
+        raise MeasureError(f"{path}: fewer than {min_rows} rows")
     names = lines[0].split()
     try:
         rows = [[float(word) for word in line.split()] for line in lines[1:]]

@@ -1,7 +1,7 @@
 * Bitco analog top: amplifier, switched-capacitor network and self-test latch
 
 .subckt bitco vdda vddd vss iref vcm vinp vinn vrefp vrefn outp outn pd rst_cf sel1 sel0 clk cmp_en cmp
-xamp vdda vss iref vcm ginp ginn outp outn pd bitco_amp
+xamp vdda vss iref vcm ginp ginn outp outn outp outn pd bitco_amp
 xsc vdda vss vcm vinp vinn vrefp vrefn ginp ginn outp outn rst_cf sel1 sel0 pd scnet
 xlatch vddd vss outp outn clk cmp_en cmp latch
 

@@ -1,8 +1,10 @@
 * Bitco amplifier: telescopic OTA with its bias generator
 
-.subckt bitco_amp vdda vss iref vcm ginp ginn outp outn pd
+* cmsp and cmsn are the CMFB sense inputs; the top ties them to outp and outn, and the cmloop
+* bench breaks the common-mode loop there.
+.subckt bitco_amp vdda vss iref vcm ginp ginn outp outn cmsp cmsn pd
 xbias vdda vss iref pd vbn_tail vbp_load vbp_cas bias
-xota vdda vss vcm ginp ginn outp outn pd vbn_tail vbp_load vbp_cas ota
+xota vdda vss vcm ginp ginn outp outn cmsp cmsn pd vbn_tail vbp_load vbp_cas ota
 
 * ESTIMATED WIRE LOADS
 * Taken out once the core is drawn and extracted.

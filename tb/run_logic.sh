@@ -30,3 +30,4 @@ fi
 # RESULTS
 echo "failures = $failures"
 echo "reset_unknowns = $unknowns"
+[ "$failures" -eq 0 ] && [ "$unknowns" -eq 0 ]

@@ -1,0 +1,108 @@
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+from measure.waves import MeasureError
+
+CONFIGS = (Path("signoff/bitco.limits.toml"), Path("signoff/bitco.toml"))
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BEGIN = "<!-- results: typed out by python3 -m measure.table from a run's values.csv -->"
+END = "<!-- end of results -->"
+
+
+def rows(configs=CONFIGS):
+    """Every [[spec]] row of the configurations, in their order."""
+    found = []
+    for path in configs:
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such file")
+        found += tomllib.loads(path.read_text()).get("spec", [])
+    return found
+
+
+def read_values(paths):
+    """Worst value of each row at each corner, over every 'at' variant of that corner."""
+    values = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such file")
+        with path.open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise MeasureError(f"{path}: no row, where and value columns")
+            for record in reader:
+                corner = record["where"].replace(",", " ").split()[0] if record["where"] else ""
+                if corner not in CORNERS:
+                    raise MeasureError(f"{path}: unknown corner in '{record['where']}'")
+                try:
+                    value = float(record["value"])
+                except (TypeError, ValueError):
+                    raise MeasureError(f"{path}: unreadable value '{record['value']}'") from None
+                values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+    return values
+
+
+def worst(row, values):
+    return min(values) if "min" in row else max(values)
+
+
+def met(row, value):
+    return value >= row["min"] if "min" in row else value <= row["max"]
+
+
+def number(value):
+    return f"{value:.3g}"
+
+
+def table(spec_rows, values):
+    lines = ["| row | limit | unit | tt | ss_cold | ff_hot | status |", "|---|---|---|---|---|---|---|"]
+    for row in spec_rows:
+        limit = f"at least {number(row['min'])}" if "min" in row else f"at most {number(row['max'])}"
+        found = values.get(row["name"], {})
+        cells, missed = [], []
+        for corner in CORNERS:
+            if corner in found:
+                figure = worst(row, found[corner])
+                cells.append(number(figure))
+                if not met(row, figure):
+                    missed.append(corner)
+            else:
+                cells.append("not run")
+        if not found:
+            status = "not built"
+        elif missed:
+            status = "missed at " + ", ".join(missed)
+        else:
+            status = "met where run"
+        if row.get("stretch") and found:
+            status += " (stretch)"
+        lines.append(f"| {row['name']} | {limit} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
+    return "\n".join(lines)
+
+
+def insert(readme, text):
+    content = readme.read_text()
+    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
+        raise MeasureError(f"{readme}: no single results section")
+    head, rest = content.split(BEGIN)
+    _, tail = rest.split(END)
+    readme.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+
+
+def main(argv):
+    if len(argv) < 4:
+        print("usage: python3 -m measure.table README RUN_NAME VALUES_CSV...", file=sys.stderr)
+        return 2
+    try:
+        text = f"Figures from {argv[2]}.\n\n" + table(rows(), read_values(argv[3:]))
+        insert(Path(argv[1]), text)
+    except MeasureError as error:
+        print(f"table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

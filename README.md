@@ -44,7 +44,43 @@ device's size and the reason for it. Sizes come from the kit probes of `python3 
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: typed out by python3 -m measure.table from a run's values.csv -->
+Figures from `signoff sim signoff/bitco.toml BENCH --corner CORNER`, one run of each bench at each corner on 2026-12-25, on the schematic (the core is not drawn yet); supply_current and function_typical were also run at ss_cold and ff_hot, where the specification does not ask for them.
+
+| row | limit | unit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| dc_gain | at least 56 | dB | 64.2 | 64.3 | 60.9 | met where run |
+| phase_margin | at least 60 | deg | 87 | 93.7 | 86.6 | met where run |
+| settling | at most 100 | ns | 32.9 | 30.5 | 35.2 | met where run |
+| wakeup | at most 300 | ns | 202 | 257 | 143 | met where run |
+| pd_current | at most 1 | uA | 0.0129 | 0.00193 | 0.106 | met where run |
+| offset | at most 3 | mV | 1.93 | 1.84 | 2.01 | met where run |
+| supply_current | at most 560 | uA | 289 | 284 | 293 | met where run |
+| function_typical | at most 0.1 | % | 6.54e-05 | 0.000131 | 3.17e-05 | met where run |
+| function | at most 0.1 | % | 6.54e-05 | 0.000131 | 3.17e-05 | met where run |
+| selftest | at least 1 |  | 1 | 1 | 1 | met where run |
+| cm_phase_margin | at least 60 | deg | 109 | 113 | 107 | met where run |
+| startup | at most 10 | mV | 1.83 | 4.67 | 4.25 | met where run |
+| model_settling | at most 15 | % | not run | not run | not run | not built |
+| model_wakeups | at most 0 |  | not run | not run | not run | not built |
+| logic_bench | at most 0 |  | not run | not run | not run | not built |
+| logic_reset | at most 0 |  | not run | not run | not run | not built |
+| flow_setup | at least 0 | ns | not run | not run | not run | not built |
+| flow_hold | at least 0 | ns | not run | not run | not run | not built |
+| flow_violations | at most 0 |  | not run | not run | not run | not built |
+| ugf | at least 80 | MHz | 81.5 | 91.5 | 75.4 | missed at ff_hot (stretch) |
+| selftest_timing | at most 1 | clock periods | 0.4 | 0.356 | 0.409 | met where run (stretch) |
+| pd_total | at most 1 | uA | 0.00885 | 0.00446 | 0.114 | met where run |
+| mission_sample | at most 1 | % | 0.112 | 0.138 | 0.158 | met where run |
+<!-- end of results -->
+
+![Two self-tests and a mission wake-up at tt](doc/img/selftest.png)
+
+![Settling of the test step at tt](doc/img/settling.png)
+
+![Differential loop gain at beta 0.5, tt](doc/img/loop.png)
+
+The plots come from `signoff sim signoff/bitco.toml BENCH --corner tt` on the schematic (`make plots`).
 
 ## Running
 
