@@ -45,7 +45,7 @@ device's size and the reason for it. Sizes come from the kit probes of `python3 
 ## Results
 
 <!-- results: typed out by python3 -m measure.table from a run's values.csv -->
-Figures from `signoff sim signoff/bitco.toml BENCH --corner CORNER`, one run of each bench at each corner on 2026-12-25, on the schematic (the core is not drawn yet); supply_current and function_typical were also run at ss_cold and ff_hot, where the specification does not ask for them.
+Figures from `signoff run signoff/bitco.toml` in `.ci/run` on a clean clone of commit 6b69f31 (2026-12-25), on the schematic (the core is not drawn yet).
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -54,9 +54,9 @@ Figures from `signoff sim signoff/bitco.toml BENCH --corner CORNER`, one run of 
 | settling | at most 100 | ns | 32.9 | 30.5 | 35.2 | met where run |
 | wakeup | at most 300 | ns | 202 | 257 | 143 | met where run |
 | pd_current | at most 1 | uA | 0.0129 | 0.00193 | 0.106 | met where run |
-| offset | at most 3 | mV | 1.93 | 1.84 | 2.01 | met where run |
-| supply_current | at most 560 | uA | 289 | 284 | 293 | met where run |
-| function_typical | at most 0.1 | % | 6.54e-05 | 0.000131 | 3.17e-05 | met where run |
+| offset | at most 3 | mV | 1.93 | not run | not run | met where run |
+| supply_current | at most 560 | uA | 289 | not run | not run | met where run |
+| function_typical | at most 0.1 | % | 6.54e-05 | not run | not run | met where run |
 | function | at most 0.1 | % | 6.54e-05 | 0.000131 | 3.17e-05 | met where run |
 | selftest | at least 1 |  | 1 | 1 | 1 | met where run |
 | cm_phase_margin | at least 60 | deg | 109 | 113 | 107 | met where run |
@@ -73,6 +73,11 @@ Figures from `signoff sim signoff/bitco.toml BENCH --corner CORNER`, one run of 
 | pd_total | at most 1 | uA | 0.00885 | 0.00446 | 0.114 | met where run |
 | mission_sample | at most 1 | % | 0.112 | 0.138 | 0.158 | met where run |
 <!-- end of results -->
+
+The sign-off runs the offset row's 30 samples at tt only. Runs of the same bench with
+`signoff sim signoff/bitco.toml offset --corner ss_cold` and `--corner ff_hot` gave 1.84 and 2.01 mV
+sigma (schematic, 2026-12-25). Rows that are not built or not met are listed in signoff/pending with
+their reasons, the ugf miss at ff_hot among them.
 
 ![Two self-tests and a mission wake-up at tt](doc/img/selftest.png)
 
