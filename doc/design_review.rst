@@ -108,7 +108,8 @@ Second round
      - The self-test releases the step state 10 to 20 ns after the 100 ns error sample, so the
        settled reference is missing and a slow tail passes.
      - binding row
-     - The step state is held for 50 clocks; the settled value is taken over its last 20%.
+     - The step state is held for 50 clocks; the settled value is the mean from 440 to 480 ns
+       after the step, before the hold ends.
      - ``function`` and ``function_typical`` rows.
    * - S4
      - The 100 MHz clock keeps running into the controller and latch in power-down, tens of uA from

@@ -50,7 +50,7 @@ def settling(target):
     table = read_table(run_folder("settle") / "settle.txt")
     t, vod = column(table, "time"), post.differential(table)
     step = post.edge_after(table, "v(sel0)", 400e-9)
-    _, final, _ = post.step_settling(t, vod, step, 480e-9)
+    _, final, _ = post.step_settling(t, vod, step, post.STEP_HOLD)
     after = t > step
     figure, axis = plt.subplots(figsize=(6, 3.5))
     axis.semilogy((t[after] - step) * 1e9, np.abs(vod[after] - final) / 0.4 * 100)

@@ -39,7 +39,7 @@ def settle(folder):
     table = read_table(folder / "settle.txt")
     t, vod = column(table, "time"), differential(table)
     step = edge_after(table, "v(sel0)", 400e-9)
-    initial, final, time = step_settling(t, vod, step, 480e-9)
+    initial, final, time = step_settling(t, vod, step, STEP_HOLD)
     if abs(final - initial) < TEST_STEP / 2:
         raise MeasureError(f"step of {final - initial:.4g} V, not the {TEST_STEP:.4g} V test step")
     return {"t_settle_ns": time * 1e9, "step_v": final - initial}
@@ -56,7 +56,7 @@ def wake(folder):
         figures[name] = settling_time(t, wave, release, final, 1e-3)
     result = {"t_wake_ns": max(figures.values()) * 1e9}
     for name in table:
-        if name.startswith("v(xdut.") and name not in ("v(outp)", "v(outn)"):
+        if name.startswith("v(xdut."):
             wave = column(table, name)
             final = mean_over(t, wave, t[-1] - 100e-9, t[-1])
             band = 0.01 * max(abs(final), 1e-3)
