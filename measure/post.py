@@ -108,6 +108,17 @@ def dcgain(folder):
     return result
 
 
+def otagain(folder):
+    """Smallest gain of the core alone over the swing; no device is probed, so it runs on the extracted core."""
+    table = read_table(folder / "otagain.txt")
+    vid = column(table, "v(ginp)") - column(table, "v(ginn)")
+    vod = differential(table)
+    if np.any(np.diff(vod) <= 0):
+        raise MeasureError("the output does not rise steadily with the input")
+    return {"gain_db": min_slope_gain_db(vid, vod, 2 * SWING_EDGE),
+            "vocm_v": value_at(vod, (column(table, "v(outp)") + column(table, "v(outn)")) / 2, 0.0)}
+
+
 def injection(table, side):
     """Differential or common-mode voltage or current of the probe pair, as complex numbers."""
     def pair(name):
@@ -229,7 +240,7 @@ def startup(folder):
             "vod_mv": 1e3 * mean_over(t, differential(table), t[-1] - 50e-9, t[-1])}
 
 
-BENCHES = {"settle": settle, "wake": wake, "pd": pd, "supply": supply, "dcgain": dcgain, "loop": loop,
+BENCHES = {"settle": settle, "wake": wake, "pd": pd, "supply": supply, "dcgain": dcgain, "otagain": otagain, "loop": loop,
            "cmloop": cmloop, "ac": ac, "system": system, "startup": startup}
 
 
