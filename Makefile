@@ -2,9 +2,12 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ota bias scnet latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# signoff runs each bench's post step as python3 from PATH, so the venv goes first
+WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist schematics rtl test logic selftest signoff sweeps crossings offset200 plots clean
+.PHONY: all netlist schematics rtl venv test logic selftest signoff sweeps crossings offset200 plots clean
 
 all: netlist rtl
 
@@ -15,9 +18,17 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
 
+# PYTHON ENVIRONMENT
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # SCHEMATICS
 # Kept out of all, which netlists the committed files.
-schematics:
+schematics: venv
 	for cell in $(CELLS); do $(PYTHON) cells/gen/$$cell.py cells/$$cell.sch || exit 1; done
 
 rtl: build/ctrl.vvp
@@ -27,31 +38,32 @@ build/ctrl.vvp: rtl/bitco_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # TESTS
-test:
-	$(PYTHON) -m pytest -q tests
+test: all venv
+	$(WITH_VENV) $(PYTHON) -m pytest -q tests
 
 logic: rtl
 	bash tb/run_logic.sh
 
 # MAIN JOB
-selftest: all
-	signoff sim signoff/bitco.toml system --corner tt
+selftest: all venv
+	$(WITH_VENV) signoff sim signoff/bitco.toml system --corner tt
 
-signoff: all
-	signoff run signoff/bitco.toml
+signoff: all venv
+	$(WITH_VENV) signoff run signoff/bitco.toml
+	$(WITH_VENV) signoff run signoff/ota.toml
 
 # LONGER SWEEPS
 sweeps: crossings offset200
 
-crossings: all
-	$(PYTHON) -m measure.sweeps crossings doc/runs/crossings.md
+crossings: all venv
+	$(WITH_VENV) $(PYTHON) -m measure.sweeps crossings doc/runs/crossings.md
 
-offset200: all
-	$(PYTHON) -m measure.sweeps offset200 doc/runs/offset200.md
+offset200: all venv
+	$(WITH_VENV) $(PYTHON) -m measure.sweeps offset200 doc/runs/offset200.md
 
-plots: all
-	for bench in system settle loop; do signoff sim signoff/bitco.toml $$bench --corner tt || exit 1; done
-	$(PYTHON) -m measure.plots doc/img
+plots: all venv
+	for bench in system settle loop; do $(WITH_VENV) signoff sim signoff/bitco.toml $$bench --corner tt || exit 1; done
+	$(WITH_VENV) $(PYTHON) -m measure.plots doc/img
 
 clean:
 	rm -rf build
