@@ -1,12 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ota bias scnet latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist schematics rtl test logic selftest signoff sweeps crossings offset200 plots clean
+.PHONY: all netlist schematics rtl layout layout-png test logic selftest signoff sweeps crossings offset200 plots clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -25,6 +26,18 @@ rtl: build/ctrl.vvp
 build/ctrl.vvp: rtl/bitco_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+# Magic carries on after an error in its script, so the log is searched for one.
+layout: build/layout/ota.mag
+
+build/layout/ota.mag: layout/ota.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl < /dev/null > ota.log 2>&1
+	@if grep -i '^error' build/layout/ota.log; then rm -f $@; exit 1; fi
+
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=build/layout/ota.gds -rd png=doc/img/layout.png
 
 # TESTS
 test:
