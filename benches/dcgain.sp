@@ -57,23 +57,13 @@ rdc_input_n vinn ginp 1g
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ginp) v(ginn) v(outp) v(outn)
-+ @m.xamp.xota.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xamp.xota.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xamp.xota.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xamp.xota.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xamp.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xamp.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xamp.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xamp.xota.xm9.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+save v(ginp) v(ginn) v(outp) v(outn) v(vdda) v(xamp.xota.cs) v(xamp.xota.xn) v(xamp.xota.sn)
 
 * SWEEP
 * The gates move by the output over the gain, about 3 uV per point, so the solve is held
 * far tighter than that.
 option reltol=1e-6 vntol=1e-9
 dc vinp_src -0.25 0.25 2.5m
-wrdata dcgain.txt v(ginp) v(ginn) v(outp) v(outn)
-+ @m.xamp.xota.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xamp.xota.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xamp.xota.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xamp.xota.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xamp.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xamp.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xamp.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xamp.xota.xm9.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata dcgain.txt v(ginp) v(ginn) v(outp) v(outn) v(vdda) v(xamp.xota.cs) v(xamp.xota.xn) v(xamp.xota.sn)
 .endc
 .end

@@ -85,38 +85,64 @@ def supply(folder):
 STACK = {"m1": "xm1a.msky130_fd_pr__nfet_01v8_lvt", "m3": "xm3.msky130_fd_pr__nfet_01v8",
          "m5": "xm5.msky130_fd_pr__pfet_01v8", "m7": "xm7.msky130_fd_pr__pfet_01v8_lvt",
          "m9": "xm9.msky130_fd_pr__nfet_01v8"}
+# V_DS of one side's stack from the core's labelled nets, which the extracted core keeps
+STACK_NODES = {"m1": ("xamp.xota.xn", "xamp.xota.cs"), "m3": ("outn", "xamp.xota.xn"),
+               "m5": ("vdda", "xamp.xota.sn"), "m7": ("xamp.xota.sn", "outn"), "m9": ("xamp.xota.cs", None)}
 SWING_EDGE = 0.4
 
 
-def dcgain(folder):
-    """Smallest gain over the swing, and the saturation margin of one side's stack and the output
-    common mode at each swing edge."""
-    table = read_table(folder / "dcgain.txt")
+def transfer(table):
+    """Gate and output differential voltages, sorted by the output, and the smallest gain."""
     vid = column(table, "v(ginp)") - column(table, "v(ginn)")
     vod = differential(table)
-    result = {"gain_db": min_slope_gain_db(vid, vod, 2 * SWING_EDGE)}
+    gain = min_slope_gain_db(vid, vod, 2 * SWING_EDGE)
     order = np.argsort(vod)
     if np.any(np.diff(vod[order]) <= 0) or np.any(np.diff(vid[order]) <= 0):
         raise MeasureError("the output does not rise steadily with the input")
+    return vod[order], order, gain
+
+
+def edges(table, vod, order, result, per_device):
+    """Output common mode and each stack device's figure at both swing edges."""
     common = (column(table, "v(outp)") + column(table, "v(outn)")) / 2
     for edge, label in ((SWING_EDGE, "plus"), (-SWING_EDGE, "minus")):
-        for name, device in STACK.items():
-            vds = np.abs(column(table, f"@m.xamp.xota.{device}[vds]"))
-            vdsat = np.abs(column(table, f"@m.xamp.xota.{device}[vdsat]"))
-            result[f"{name}_margin_{label}_mv"] = 1e3 * value_at(vod[order], (vds - vdsat)[order], edge)
-        result[f"vocm_{label}_v"] = value_at(vod[order], common[order], edge)
+        for name, figure in per_device.items():
+            result[f"{name}_{label}_mv"] = 1e3 * value_at(vod, figure[order], edge)
+        result[f"vocm_{label}_v"] = value_at(vod, common[order], edge)
     return result
 
 
+def dcgain(folder):
+    """Smallest gain over the swing, and V_DS of one side's stack and the output common mode at each
+    swing edge."""
+    table = read_table(folder / "dcgain.txt")
+    vod, order, gain = transfer(table)
+    per_device = {}
+    for name, (high, low) in STACK_NODES.items():
+        vds = column(table, f"v({high})") - (column(table, f"v({low})") if low else 0)
+        per_device[f"{name}_vds"] = vds
+    return edges(table, vod, order, {"gain_db": gain}, per_device)
+
+
+def margins(folder):
+    """Smallest gain over the swing, and V_DS - V_DSAT of one side's stack and the output common mode
+    at each swing edge. Device probes need the schematic."""
+    table = read_table(folder / "margins.txt")
+    vod, order, gain = transfer(table)
+    per_device = {}
+    for name, device in STACK.items():
+        vds = np.abs(column(table, f"@m.xamp.xota.{device}[vds]"))
+        vdsat = np.abs(column(table, f"@m.xamp.xota.{device}[vdsat]"))
+        per_device[f"{name}_margin"] = vds - vdsat
+    return edges(table, vod, order, {"gain_db": gain}, per_device)
+
+
 def otagain(folder):
-    """Smallest gain of the core alone over the swing; no device is probed, so it runs on the extracted core."""
+    """Smallest gain of the core alone over the swing, and its output common mode at zero output."""
     table = read_table(folder / "otagain.txt")
-    vid = column(table, "v(ginp)") - column(table, "v(ginn)")
-    vod = differential(table)
-    if np.any(np.diff(vod) <= 0):
-        raise MeasureError("the output does not rise steadily with the input")
-    return {"gain_db": min_slope_gain_db(vid, vod, 2 * SWING_EDGE),
-            "vocm_v": value_at(vod, (column(table, "v(outp)") + column(table, "v(outn)")) / 2, 0.0)}
+    vod, order, gain = transfer(table)
+    common = (column(table, "v(outp)") + column(table, "v(outn)")) / 2
+    return {"gain_db": gain, "vocm_v": value_at(vod, common[order], 0.0)}
 
 
 def injection(table, side):
@@ -240,7 +266,7 @@ def startup(folder):
             "vod_mv": 1e3 * mean_over(t, differential(table), t[-1] - 50e-9, t[-1])}
 
 
-BENCHES = {"settle": settle, "wake": wake, "pd": pd, "supply": supply, "dcgain": dcgain, "otagain": otagain, "loop": loop,
+BENCHES = {"settle": settle, "wake": wake, "pd": pd, "supply": supply, "dcgain": dcgain, "margins": margins, "otagain": otagain, "loop": loop,
            "cmloop": cmloop, "ac": ac, "system": system, "startup": startup}
 
 

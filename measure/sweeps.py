@@ -7,7 +7,7 @@ from pathlib import Path
 CROSSINGS = "sweeps/crossings.toml"
 CROSSING_CORNERS = ["ss_cold", "ff_hot_low_supply", "ff_hot_passives_high", "ss_cold_passives_low",
                     "sf_hot_low_supply", "fs_cold_high_supply"]
-CROSSING_BENCHES = ["dcgain", "loop", "settle", "wake", "pd"]
+CROSSING_BENCHES = ["margins", "loop", "settle", "wake", "pd"]
 WORKERS = 4
 RUN_LINE = re.compile(r"^(\w+) ([^:]+): (.*)$")
 SPREAD = re.compile(r"^(\S+?)\.\.(\S+)\(sigma (\S+)\)$")  # min..max(sigma s) of a mismatch run

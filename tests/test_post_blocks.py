@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.post import CM_POINTS, STACK, ac, cmloop, dcgain, loop
+from measure.post import CM_POINTS, STACK, ac, cmloop, dcgain, loop, margins, otagain
 from measure.waves import MeasureError, read_table
 
 FREQ = np.logspace(3, 10, 281)                          # ac dec 40 1k 10g
@@ -64,7 +64,7 @@ MARGINS = {"m1": (0.120, 0.060), "m3": (0.210, 0.250), "m5": (0.080, 0.190), "m7
 PMOS = ("m5", "m7")
 
 
-def dcgain_table(folder, gain=1000.0, swing_plus=1.0, swing_minus=1.0, vocm_slope=0.025):
+def margins_table(folder, gain=1000.0, swing_plus=1.0, swing_minus=1.0, vocm_slope=0.025):
     """tanh amplifier whose positive and negative halves saturate at swing_plus and swing_minus."""
     vid = np.linspace(-4 / gain, 4 / gain, 8001)
     swing = np.where(vid >= 0, swing_plus, swing_minus)
@@ -78,7 +78,7 @@ def dcgain_table(folder, gain=1000.0, swing_plus=1.0, swing_minus=1.0, vocm_slop
         sign = -1 if name in PMOS else 1
         columns[f"@m.xamp.xota.{device}[vds]"] = sign * vds
         columns[f"@m.xamp.xota.{device}[vdsat]"] = sign * vdsat
-    return write_table(folder, "dcgain.txt", columns)
+    return write_table(folder, "margins.txt", columns)
 
 
 def smallest_slope_db(gain, swing):
@@ -86,15 +86,96 @@ def smallest_slope_db(gain, swing):
     return 20 * np.log10(gain * (1 - (SWING / swing) ** 2))
 
 
-def test_dcgain_of_known_tanh(tmp_path):
-    dcgain_table(tmp_path, swing_plus=0.8, swing_minus=0.8)
-    result = dcgain(tmp_path)
+def test_margins_of_known_tanh(tmp_path):
+    margins_table(tmp_path, swing_plus=0.8, swing_minus=0.8)
+    result = margins(tmp_path)
     expected = {"gain_db": pytest.approx(smallest_slope_db(1000, 0.8), abs=0.02),
                 "vocm_plus_v": pytest.approx(0.91, abs=1e-6), "vocm_minus_v": pytest.approx(0.89, abs=1e-6)}
     for name, (plus, minus) in MARGINS.items():
         expected[f"{name}_margin_plus_mv"] = pytest.approx(1e3 * plus, abs=1e-3)
         expected[f"{name}_margin_minus_mv"] = pytest.approx(1e3 * minus, abs=1e-3)
     assert result == expected
+
+
+def test_margins_catches_factor_of_two(tmp_path):
+    margins_table(tmp_path, gain=2000.0, swing_plus=0.8, swing_minus=0.8)
+    assert margins(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(2000, 0.8), abs=0.02)
+
+
+@pytest.mark.parametrize("swings", [(0.8, 1.2), (1.2, 0.8)], ids=["worst_plus", "worst_minus"])
+def test_margins_takes_smallest_slope(tmp_path, swings):
+    margins_table(tmp_path, swing_plus=swings[0], swing_minus=swings[1])
+    # 0.75 of the gain at the edge of the 0.8 V swing, 0.89 at the edge of the 1.2 V swing
+    assert margins(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(1000, 0.8), abs=0.02)
+
+
+def test_margins_with_swapped_outputs_fails(tmp_path):
+    path = margins_table(tmp_path)
+    rewrite(path, lambda table: {**table, "v(outp)": table["v(outn)"], "v(outn)": table["v(outp)"]})
+    with pytest.raises(MeasureError):
+        margins(tmp_path)
+
+
+def test_margins_short_sweep_fails(tmp_path):
+    margins_table(tmp_path, swing_plus=1.0, swing_minus=0.35)
+    with pytest.raises(MeasureError):
+        margins(tmp_path)
+
+
+def test_margins_bad_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        margins(tmp_path)
+    for name in ("v(ginn)", "v(outn)", f"@m.xamp.xota.{STACK['m9']}[vdsat]", f"@m.xamp.xota.{STACK['m5']}[vds]"):
+        drop_column(margins_table(tmp_path), name)
+        with pytest.raises(MeasureError):
+            margins(tmp_path)
+    garble(margins_table(tmp_path), 4000)
+    with pytest.raises(MeasureError):
+        margins(tmp_path)
+    keep_one_row(margins_table(tmp_path))
+    with pytest.raises(MeasureError):
+        margins(tmp_path)
+
+
+def transfer_columns(gain, swing_plus, swing_minus, vocm_slope):
+    """tanh amplifier whose positive and negative halves saturate at swing_plus and swing_minus."""
+    vid = np.linspace(-4 / gain, 4 / gain, 8001)
+    swing = np.where(vid >= 0, swing_plus, swing_minus)
+    vod = swing * np.tanh(gain * vid / swing)
+    vocm = 0.9 + vocm_slope * vod
+    return vod, {"v(ginp)": 0.9 + vid / 2, "v(ginn)": 0.9 - vid / 2, "v(outp)": vocm + vod / 2,
+                 "v(outn)": vocm - vod / 2}
+
+
+# V_DS in V at vod = +0.4 and -0.4 of the dcgain bench's nodes
+VDS = {"m1": (0.170, 0.110), "m3": (0.360, 0.400), "m5": (0.260, 0.370), "m7": (0.300, 0.260), "m9": (0.450, 0.430)}
+
+
+def dcgain_table(folder, gain=1000.0, swing_plus=1.0, swing_minus=1.0, vocm_slope=0.025):
+    vod, columns = transfer_columns(gain, swing_plus, swing_minus, vocm_slope)
+    vds = {name: (plus + minus) / 2 + (plus - minus) * vod / (2 * SWING) for name, (plus, minus) in VDS.items()}
+    columns["v(vdda)"] = np.full_like(vod, 1.8)
+    columns["v(xamp.xota.cs)"] = vds["m9"]
+    columns["v(xamp.xota.xn)"] = vds["m9"] + vds["m1"]
+    columns["v(xamp.xota.sn)"] = 1.8 - vds["m5"]
+    return write_table(folder, "dcgain.txt", columns), vod, vds
+
+
+def test_dcgain_of_known_tanh(tmp_path):
+    _, vod, vds = dcgain_table(tmp_path, swing_plus=0.8, swing_minus=0.8)
+    result = dcgain(tmp_path)
+    assert result["gain_db"] == pytest.approx(smallest_slope_db(1000, 0.8), abs=0.02)
+    assert result["vocm_plus_v"] == pytest.approx(0.91, abs=1e-6)
+    assert result["vocm_minus_v"] == pytest.approx(0.89, abs=1e-6)
+    for name in ("m1", "m5", "m9"):
+        assert result[f"{name}_vds_plus_mv"] == pytest.approx(1e3 * VDS[name][0], abs=1e-3)
+        assert result[f"{name}_vds_minus_mv"] == pytest.approx(1e3 * VDS[name][1], abs=1e-3)
+    # outn is 0.91 - 0.2 at +0.4 V and 0.89 + 0.2 at -0.4 V
+    for label, outn in (("plus", 0.71), ("minus", 1.09)):
+        xn = VDS["m9"][label == "minus"] + VDS["m1"][label == "minus"]
+        sn = 1.8 - VDS["m5"][label == "minus"]
+        assert result[f"m3_vds_{label}_mv"] == pytest.approx(1e3 * (outn - xn), abs=1e-3)
+        assert result[f"m7_vds_{label}_mv"] == pytest.approx(1e3 * (sn - outn), abs=1e-3)
 
 
 def test_dcgain_catches_factor_of_two(tmp_path):
@@ -105,19 +186,12 @@ def test_dcgain_catches_factor_of_two(tmp_path):
 @pytest.mark.parametrize("swings", [(0.8, 1.2), (1.2, 0.8)], ids=["worst_plus", "worst_minus"])
 def test_dcgain_takes_smallest_slope(tmp_path, swings):
     dcgain_table(tmp_path, swing_plus=swings[0], swing_minus=swings[1])
-    # 0.75 of the gain at the edge of the 0.8 V swing, 0.89 at the edge of the 1.2 V swing
     assert dcgain(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(1000, 0.8), abs=0.02)
 
 
 def test_dcgain_with_swapped_outputs_fails(tmp_path):
-    path = dcgain_table(tmp_path)
+    path, _, _ = dcgain_table(tmp_path)
     rewrite(path, lambda table: {**table, "v(outp)": table["v(outn)"], "v(outn)": table["v(outp)"]})
-    with pytest.raises(MeasureError):
-        dcgain(tmp_path)
-
-
-def test_dcgain_short_sweep_fails(tmp_path):
-    dcgain_table(tmp_path, swing_plus=1.0, swing_minus=0.35)
     with pytest.raises(MeasureError):
         dcgain(tmp_path)
 
@@ -125,16 +199,55 @@ def test_dcgain_short_sweep_fails(tmp_path):
 def test_dcgain_bad_tables_fail(tmp_path):
     with pytest.raises(MeasureError):
         dcgain(tmp_path)
-    for name in ("v(ginn)", "v(outn)", f"@m.xamp.xota.{STACK['m9']}[vdsat]", f"@m.xamp.xota.{STACK['m5']}[vds]"):
-        drop_column(dcgain_table(tmp_path), name)
+    for name in ("v(ginn)", "v(outn)", "v(xamp.xota.cs)", "v(xamp.xota.sn)"):
+        drop_column(dcgain_table(tmp_path)[0], name)
         with pytest.raises(MeasureError):
             dcgain(tmp_path)
-    garble(dcgain_table(tmp_path), 4000)
+    garble(dcgain_table(tmp_path)[0], 4000)
     with pytest.raises(MeasureError):
         dcgain(tmp_path)
-    keep_one_row(dcgain_table(tmp_path))
+
+
+def otagain_table(folder, gain=1000.0, swing_plus=1.0, swing_minus=1.0, vocm_offset=0.0):
+    _, columns = transfer_columns(gain, swing_plus, swing_minus, 0.0)
+    columns["v(outp)"] = columns["v(outp)"] + vocm_offset
+    columns["v(outn)"] = columns["v(outn)"] + vocm_offset
+    return write_table(folder, "otagain.txt", columns)
+
+
+def test_otagain_of_known_tanh(tmp_path):
+    otagain_table(tmp_path, swing_plus=0.8, swing_minus=0.8, vocm_offset=0.012)
+    assert otagain(tmp_path) == {"gain_db": pytest.approx(smallest_slope_db(1000, 0.8), abs=0.02),
+                                 "vocm_v": pytest.approx(0.912, abs=1e-6)}
+
+
+def test_otagain_catches_factor_of_two(tmp_path):
+    otagain_table(tmp_path, gain=2000.0, swing_plus=0.8, swing_minus=0.8)
+    assert otagain(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(2000, 0.8), abs=0.02)
+
+
+@pytest.mark.parametrize("swings", [(0.8, 1.2), (1.2, 0.8)], ids=["worst_plus", "worst_minus"])
+def test_otagain_takes_smallest_slope(tmp_path, swings):
+    otagain_table(tmp_path, swing_plus=swings[0], swing_minus=swings[1])
+    assert otagain(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(1000, 0.8), abs=0.02)
+
+
+def test_otagain_bad_tables_fail(tmp_path):
     with pytest.raises(MeasureError):
-        dcgain(tmp_path)
+        otagain(tmp_path)
+    path = otagain_table(tmp_path)
+    rewrite(path, lambda table: {**table, "v(outp)": table["v(outn)"], "v(outn)": table["v(outp)"]})
+    with pytest.raises(MeasureError):
+        otagain(tmp_path)
+    otagain_table(tmp_path, swing_plus=1.0, swing_minus=0.35)
+    with pytest.raises(MeasureError):
+        otagain(tmp_path)
+    drop_column(otagain_table(tmp_path), "v(ginp)")
+    with pytest.raises(MeasureError):
+        otagain(tmp_path)
+    garble(otagain_table(tmp_path), 4000)
+    with pytest.raises(MeasureError):
+        otagain(tmp_path)
 
 
 # LOOP GAIN
