@@ -31,14 +31,15 @@ First round
      - binding row
      - Cascodes at L of at least 0.5, load sources pfet_01v8 at L of at least 1, lvt load cascodes
        at L = 1.
-     - ``dc_gain`` row at every corner; the ``dcgain`` bench prints V_DS - V_DSAT of each stack
-       device at both swing ends.
+     - ``dc_gain`` row at every corner; the ``dcgain`` bench prints V_DS of each stack device at
+       both swing ends from the core's labelled nets, so it runs on the extracted core, and the
+       schematic bench ``margins`` (``make crossings``) prints V_DS - V_DSAT.
    * - R3
      - Sized at 1.62 V slow and cold, the PMOS stack leaves saturation at 0.99 V output fast, hot and
        at 1.62 V, where V_DSAT is largest.
      - binding row at a crossing
      - PMOS stack sized at ff, 85 C, 1.62 V; the load cascode gate comes from a replica of the stack.
-     - ``make crossings`` runs ``dcgain`` fast, hot and at 1.62 V.
+     - ``make crossings`` runs ``margins`` fast, hot and at 1.62 V.
    * - R4
      - An lvt CMFB pair needs 0.7 V of V_GS slow and cold, so at a 0.7 V output its tail has no
        headroom and the CM error grows to about 65 mV at the swing edges.
