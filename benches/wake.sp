@@ -43,8 +43,8 @@ cloadn outn 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(outp) v(outn) v(xdut.xamp.vbn_tail) v(xdut.xamp.vbp_load) v(xdut.xamp.vbp_cas) v(xdut.xamp.xota.vcasn)
+save v(pd) v(outp) v(outn) v(xdut.xamp.vbn_tail) v(xdut.xamp.vbp_load) v(xdut.xamp.vbp_cas) v(xdut.xamp.xota.vcasn) v(xdut.xamp.xota.cg)
 tran 20p 1200n 0 50p
-wrdata wake.txt v(pd) v(outp) v(outn) v(xdut.xamp.vbn_tail) v(xdut.xamp.vbp_load) v(xdut.xamp.vbp_cas) v(xdut.xamp.xota.vcasn)
+wrdata wake.txt v(pd) v(outp) v(outn) v(xdut.xamp.vbn_tail) v(xdut.xamp.vbp_load) v(xdut.xamp.vbp_cas) v(xdut.xamp.xota.vcasn) v(xdut.xamp.xota.cg)
 .endc
 .end

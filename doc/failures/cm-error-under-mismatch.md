@@ -1,24 +1,56 @@
-# Output common mode spreads under mismatch (open)
+# Output common mode spreads under mismatch (closed)
 
-With 30 fixed-seed mismatch samples at tt, the output common mode in unity feedback lies between
--103.6 and +78.4 mV of 0.9 V, sigma 56.2 mV (`signoff sim signoff/bitco.toml offset --corner tt
---samples 30`, schematic, figure `vocm_error_mv`). The input offset of the same run is 1.93 mV sigma,
-within the 3 mV limit, and no row of the specification holds the common mode under mismatch. On a
-part whose common mode is 100 mV high, one output swings to 1.2 V, beyond the 1.1 V that the PMOS
-stack is sized for, so its gain at that swing edge is expected to fall.
+The first cut's output common mode in unity feedback spread with sigma 56.2 mV over 30 fixed-seed
+mismatch samples at tt (`signoff sim signoff/bitco.toml offset --corner tt --samples 30`, schematic,
+figure `vocm_error_mv`), between -103.6 and +78.4 mV of 0.9 V. Its CM loop gain was 9.7 / 8.2 /
+10.6 dB at zero differential output (tt / ss_cold / ff_hot) and 7.8 / 5.9 / 8.9 dB at the +-0.4 V
+swing edges, crossover near 1.8 MHz. The wake-up took 257 ns at ss_cold, most of it on the slow tail
+of that loop.
 
-The cmloop bench shows the weak loop directly (`signoff sim signoff/bitco.toml cmloop`, schematic,
-runs of 2026-12-25). The common-mode loop gain at DC is 9.7 dB at tt, 8.2 dB at ss_cold and
-10.6 dB at ff_hot. At the +-0.4 V swing edges it is 7.8, 5.9 and 8.9 dB, and at +-0.8 V, beyond the
-swing, it falls below one (-9.0, -14.8 and -5.3 dB). The phase margin is above 107 degrees
-everywhere, so the loop is stable but stiff only by a factor of three. Its output conductance is
-set as much by the tail's own r_o, seen through gates that follow the outputs at half their swing,
-as by the CMFB.
+## Cause
 
-Cause: the load current (M5/M6 from the vbp_load replica) and the tail current (M9 from vbn_tail)
-come from separate mirrors whose reference devices are small, a few percent of current error each,
-and the CMFB corrects it with only about 73 uS of common-mode transconductance.
+- The CMFB pulled its pairs' current straight from sn and sp, about 34 uS per output against the
+  11 uS restoring path that the tail's r_o gives through the gates. A few percent of error between
+  the load's fixed share and the tail therefore moved the common mode by tens of mV.
+- The 0.42/0.6 nfet_03v3_nvt sense devices have a sigma(V_GS) of about 26 mV each at 5 uA (the
+  kit's native mismatch, checked on 40 copies at tt). The kit bins this device only up to L = 0.9 um,
+  so it cannot be made both long and narrow enough for range and matching.
+- The replica sink ML was three tail units, about 3% of current sigma, and led the rest of the
+  error with the tail M9 and the replica M5D.
 
-Fix, not yet made: larger mirror units (for example the 3.2/0.5 tail unit as 6.4/1 everywhere it is
-used, same W/L), larger CMFB pair devices, and a larger CMFB-steered share. The startup and dcgain
-benches should then also run with mismatch samples.
+## Fix
+
+- M5 and M6 are split into a fixed share on vbp_load (80/1 each, 74 uA at tt) and a steered share
+  M5S and M6S on the new gate cg (10/0.5 each, 15 uA at tt).
+- Each output is compared with vcm by a pair of nfet_05v0_nvt natives, 2.4/3.4 (8.2 um2, 2.1 mV
+  sigma, g_m/I_D 5.6 to 7.6 at 5 uA, V_GS near 0.5 V). The output halves fold at cf and the vcm
+  halves at cv, each under a pfet_01v8 source on vbp_load and an lvt cascode on vbp_cas. The vcm
+  fold is mirrored into cf, so the current left for MND is the vcm halves' surplus over the output
+  halves plus what MF draws above MV. The sense tails' error and the replica's error reach both
+  folds and cancel. MNM takes that current three times into the pfet diode MPD, and cg drives the
+  steered share with 1.5 times the diode's width.
+- ML is six strings of two tail units (three units of current on four times their area); M5D stays
+  one 31.92/1 device.
+- The CMFB draws 39 uA at tt (MF 15.7, MV 12.0, MPD 11.1); the whole amplifier 277 uA.
+
+## Figures now
+
+All on the schematic, 2026-12-25.
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| CM sigma, 30 samples | 9.24 mV | | | `offset --corner tt --samples 30` |
+| CM loop gain at 0 / +-0.4 V | 27.2 / 26.3 dB | 26.1 / 24.5 dB | 27.8 / 27.1 dB | `cmloop` |
+| CM crossover at 0 V | 13.7 MHz | 14.5 MHz | 13.3 MHz | `cmloop` |
+| cm_phase_margin | 67.5 deg | 69.1 deg | 66.3 deg | `cmloop` |
+| output CM at 0 V | 0.8994 V | 0.9012 V | 0.8978 V | `cmloop` |
+| startup CM error | 0.34 mV | 1.43 mV | 2.14 mV | `startup` |
+| wake-up | 89.7 ns | 66.1 ns | 100.2 ns | `wake` |
+
+The input offset of the same 30 samples is 1.32 mV sigma. A working error budget (the DC sensitivity
+of the output common mode to each device's gate, times the kit's sigma(V_T), not kept in the
+project) gives 8.3 mV in all, led by ML (3.8 and 2.4 mV for its two levels), M9 (3.8 mV), M5D
+(3.7 mV) and MPD (2.0 mV). The sense tails contribute nothing to first order. The row
+`vocm_mismatch` holds the sigma to 15 mV; 10 mV stays the goal.
+
+The wake-up gain comes from the fix in the note on the folds collapsing on wake.

@@ -12,4 +12,5 @@ ss_cold and +9.0 mV at ff_hot.
 
 Fix: M5D widened to 31.92 um, which centres the error between the slow and fast corners. The same
 operating point now gives -1.2 mV at tt, -6.6 mV at ss_cold and +1.7 mV at ff_hot. The weak CMFB
-gain behind this sensitivity is still open (see the note on the common mode under mismatch).
+gain behind this sensitivity was raised later with the folded CMFB (see the note on the common mode
+under mismatch); the start-up error is now 0.34, 1.43 and 2.14 mV at tt, ss_cold and ff_hot.
