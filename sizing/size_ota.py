@@ -11,7 +11,7 @@ CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}
 # DEVICES AT THEIR WORKING POINTS
 # name: model, W, L, nf, drain current, |V_DS|, |V_SB|
 DEVICES = {
-    "M1": ("nfet_01v8_lvt", 30, 0.75, 3, 45e-6, 0.15, 0.29),
+    "M1": ("nfet_01v8_lvt", 48, 0.75, 4, 45e-6, 0.15, 0.29),
     "M3": ("nfet_01v8", 80, 1, 8, 90e-6, 0.45, 0.45),
     "M5": ("pfet_01v8", 80, 1, 8, 77e-6, 0.25, 0),
     "M7": ("pfet_01v8_lvt", 160, 1, 16, 90e-6, 0.3, 0.25),
