@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through the plan by hand and reported only faults that they could show. The first round
-gave R1 to R8. A second reading of the plan gave S1 to S4. Each row names the test or run that
+gave R1 to R8. A second reading of the plan gave S1 to S4. A review of the first circuit gave
+C1 to C4. Each row names the test or run that
 covers it; figures are in the README's table of results.
 
 First round
@@ -44,11 +45,11 @@ First round
      - An lvt CMFB pair needs 0.7 V of V_GS slow and cold, so at a 0.7 V output its tail has no
        headroom and the CM error grows to about 65 mV at the swing edges.
      - risk to gain and start-up
-     - Native nfet_03v3_nvt CMFB pairs, the fixed load share set from the replica.
+     - Native CMFB pairs, the fixed load share set from the replica. Since C1 the pairs are
+       nfet_05v0_nvt 2.4/3.4, folded differentially, and steer a split share of the load.
      - ``cm_phase_margin`` row, the worst of the CM loop at zero and at the +-0.4 V swing edges; the
-       ``cmloop`` bench also prints its DC gain at +-0.8 V, and the ``dcgain`` bench the output
-       common mode at both swing edges. The CM loop gain is only 6 to 11 dB inside the swing
-       (doc/failures/cm-error-under-mismatch.md).
+       ``cmloop`` bench also prints its DC gain and crossover at each point and at +-0.8 V, and the
+       ``dcgain`` bench the output common mode at both swing edges.
    * - R5
      - After a supply ramp with power-down released and rst_cf low, charge conservation leaves the
        gates near 0.44 V and the loop latches with the output CM at 1.44 V.
@@ -122,3 +123,52 @@ Second round
      - Project row ``pd_total`` (vdda plus vddd within 1 uA at 85 C, clock running) on the ``pd``
        bench; the controller's own transistors are not in that run, and the controller bench
        (``make logic``) checks that its gated clock stops.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The CMFB steered the load directly with about 34 uS a side, against an 11 uS restoring path
+       through the network and the tail's r_o. CM loop gain 6 to 9 dB at the swing edges,
+       crossover 1.8 MHz, output common mode sigma 56 mV over 30 samples.
+     - risk to gain under mismatch and to wake-up
+     - The restoring path stays. The load is split into a fixed share and a share steered by the
+       CMFB. The sense pairs (nfet_05v0_nvt 2.4/3.4) fold their output and vcm halves under matched
+       sources, the vcm fold is mirrored into the output fold so that the sense tails' and the
+       replica's errors cancel, and the difference drives the steered share with a current gain
+       of 4.5. The replica sink is six strings of two tail units.
+     - Project row ``vocm_mismatch`` (output CM sigma at most 15 mV, 30 samples, tt),
+       ``cm_phase_margin`` at every corner, the ``cmloop`` bench's loop gain and crossover at
+       each corner, ``make dcgain30`` (doc/runs/dcgain-mismatch.md).
+   * - C2
+     - Wake-up took 257 ns of 300 at ss_cold on the schematic, on the slow tail of the CM loop,
+       which leaves too little for extraction.
+     - binding row after extraction
+     - C1, and a one-shot in the bias generator that kicks vbn_tail, vbp_load and vbp_cas for
+       26 to 42 ns after release with no static current afterwards; vcasn is clamped to vdda in
+       power-down.
+     - ``wakeup`` row at every corner, on the extracted core; the ``wake`` bench prints each bias
+       node's time to 1%.
+   * - C3
+     - The unity-gain frequency was 75.4 MHz at ff_hot against the 80 MHz stretch row.
+     - stretch row
+     - Pair units widened from 30/0.75 to 48/0.75, for more g_m from the same current; more tail
+       current reached 80 MHz only by spending dc_gain margin and was not kept
+       (doc/failures/ugf-fast-hot.md).
+     - ``ugf`` row at every corner.
+   * - C4
+     - On a clean clone ``make test`` stopped with "No module named pytest", because only .ci/run
+       built the Python environment.
+     - set-up
+     - ``make venv`` builds build/venv from requirements.txt, and every Python step of the
+       Makefile and .ci/run uses it.
+     - ``make test`` and ``make selftest`` on a clean clone.
