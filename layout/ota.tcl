@@ -107,8 +107,9 @@ proc sd {name y stripes} {
 proc drop {name y stripes} {foreach k $stripes {riser $name $k $y}}
 
 # Gate contacts of the listed fingers: a metal1 bar over each run of
-# neighbouring fingers, a riser from the middle of the run to y, a via, a track.
-proc gate {name y fingers} {
+# neighbouring fingers, a riser from the middle of the run (or shifted from it)
+# to y, a via, a track.
+proc gate {name y fingers {shift 0}} {
     set pad [get $name pad]
     set hp [get $name padw]
     set runs {}
@@ -122,7 +123,7 @@ proc gate {name y fingers} {
     set xs {}
     foreach run $runs {
         lassign $run a b
-        set x [finger $name [expr {($a + $b) / 2}]]
+        set x [expr {[finger $name [expr {($a + $b) / 2}]] + $shift}]
         hwire m1 $pad [expr {min([finger $name $a] - $hp, $x - 0.3)}] [expr {max([finger $name $b] + $hp, $x + 0.3)}] 0.26
         if {abs($y - $pad) > 0.01} {vwire m1 $x $pad [expr {$y + ($y > $pad ? 0.2 : -0.2)}] 0.26}
         via via1 $x $y
@@ -206,18 +207,19 @@ foreach x {-1.5 1.5} {trunk $x {12.5 16.6}}
 ring p -15.6 14.6 12.1 26.2
 
 # TAIL AND REPLICA SINK
-# One diffusion of 3.2/0.5 units, gates on vbn_tail: ML x3 on nl, M9 x18 on
-# cs, MT1 x2 on ta, MT2 x2 on tb, sources on vss between them. MLR copies a
-# pair unit at vcm beside the pair.
-mos tail nfet_01v8 3.2 0.5 25 0 0 top
-mos taildl nfet_01v8 3.2 0.5 1 -10.86 0 top
-mos taildr nfet_01v8 3.2 0.5 1 10.86 0 top
-gate tail 1.875 [span 0 24]
-sd tail -0.55 [span 4 20 2]
-sd tail 0.05 {22}
-sd tail 0.65 {24}
-sd tail 0.65 {0 2}
-drop tail -2.25 [span 1 25 2]
+# One diffusion of 3.2/0.5 units on vbn_tail, symmetric about its centre: an
+# ML string (S) at each end, M9 pairs on cs (M) and ML groups (G) between,
+# S MMM G MMM G MMM S. A string is ML2 on vss and ML1 on nl with nm between;
+# a group is two strings that share nl. Sources on vss between the units.
+# MLR copies a pair unit at vcm beside the pair.
+mos tail nfet_01v8 3.2 0.5 30 0 0 top
+mos taildl nfet_01v8 3.2 0.5 1 -12.835 0 top
+mos taildr nfet_01v8 3.2 0.5 1 12.835 0 top
+gate tail 1.875 [span 0 29]
+sd tail -0.55 {3 5 7 13 15 17 23 25 27}
+sd tail 0.05 {1 9 11 19 21 29}
+sd tail 0.65 {0 10 20 30}
+drop tail -2.25 {2 4 6 8 12 14 16 18 22 24 26 28}
 foreach name {taildl taildr} {
     tie $name {0} {0 1}
     drop $name -2.25 {0 1}
@@ -227,14 +229,13 @@ mos MLR nfet_01v8_lvt 10 0.75 2 -11.4 8.2 top
 gate MLR 13.475 {0 1}
 sd MLR 11.8 {0 2}
 sd MLR 4.6 {1}
-track 0.65 -8.295 -11.4
 trunk -11.4 {0.65 4.6}
-ring p -15.6 -2.25 11.95 2.55
+ring p -15.6 -2.25 30.9 2.55
 ring p -15.6 2.55 -9.6 14.6
 
 # LEVEL SHIFTER AND ITS FEED
 # M10 is a diode on cs beside the pair, fed by M11 at the load's density;
-# MCL3 clamps vcasn to vcm in power-down.
+# MCL3 clamps vcasn to vdda in power-down.
 mos M10 nfet_01v8 1.15 1 1 -13.8 6.0 top
 tie M10 {0} {0}
 gate M10 6.85 {0}
@@ -244,21 +245,23 @@ mos M11 pfet_01v8 10 1 1 -15.625 56.05 bottom
 gate M11 50.73 {0}
 sd M11 52.75 {0}
 drop M11 61.75 {1}
-mos MCL3 nfet_01v8_lvt 1 0.15 1 -14.5 19.5 bottom
-gate MCL3 18.725 {0}
-sd MCL3 25.525 {0}
-sd MCL3 23.4 {1}
+mos MCL3 pfet_01v8 1 0.15 1 -13.3 56.05 bottom
+gate MCL3 54.7 {0}
+sd MCL3 58.35 {0}
+drop MCL3 61.75 {1}
 track 25.525 -17.4 -9.42
 track 6.85 -13.8 -17.4
 track 52.75 -16.27 -17.4
-trunk -17.4 {6.85 25.525 52.75}
+track 58.35 -13.52 -17.4
+trunk -17.4 {6.85 25.525 52.75 58.35}
 
 # PMOS LOAD AND CASCODES
-# Cascodes as a cross-quad of eight-finger units, gates on vbp_cas. The load
-# in one diffusion of two-finger units ABBAABBAAB (A = M5 on sn, B = M6 on sp)
-# with sources on vdda between them and a dummy finger tied to vdda at each
-# end. An n-tap row between the cascode rows keeps every device within 15 um
-# of a tap.
+# Cascodes as a cross-quad of eight-finger units, gates on vbp_cas. The fixed
+# share in one diffusion of two-finger units ABBAABBA (A = M5 on sn, B = M6
+# on sp) with sources on vdda between them and a dummy finger tied to vdda at
+# each end. The steered share beside it, mirrored about its diode MPD:
+# M5S M6S, MPD, M6S M5S, dummies outside. An n-tap row between the cascode
+# rows keeps every device within 15 um of a tap.
 foreach {name x cy side} {M7a -5.555 44.71 top M8a 5.555 44.71 top M8b -5.555 33.4 bottom M7b 5.555 33.4 bottom} {
     mos $name pfet_01v8_lvt 10 1 8 $x $cy $side
     gate $name [get $name pad] [span 0 7]
@@ -267,102 +270,209 @@ foreach {name d s} {M7a 48.35 40.35 M8a 48.95 40.95 M8b 29.6 37.8 M7b 29.0 37.2}
     sd $name $d {0 2 4 6 8}
     sd $name $s {1 3 5 7}
 }
-track 28.08 -6.2 11.0
-track 50.03 -6.2 12.15
+track 28.08 -6.2 13.5
+track 50.03 -6.2 13.5
 trunk 11.0 {28.08 50.03}
 foreach y {29.0 29.6 48.35 48.95} {track $y -10.715 10.715}
 trunk -0.6 {24.0 29.0 48.35}
 trunk 0.6 {24.6 29.6 48.95}
-mos M56 pfet_01v8 10 1 22 0 56.05 bottom
-gate M56 50.73 [span 1 20]
+mos M56 pfet_01v8 10 1 18 0 56.05 bottom
+gate M56 50.73 [span 1 16]
 tie M56 {0} {0}
-tie M56 {21} {22}
-sd M56 51.75 {2 8 10 16 18}
-sd M56 52.35 {4 6 12 14 20}
-drop M56 61.75 [concat 0 [span 1 21 2] 22]
-track 50.73 -16.7 16.915
-foreach y {37.2 40.35 51.75} {track $y -11.61 14.95}
-foreach y {37.8 40.95 52.35} {track $y -11.61 15.7}
-ring n -18.25 27.4 19.6 39.05
-ring n -18.25 39.05 19.6 61.75
-rect nwell -18.25 27.4 19.6 61.75
+tie M56 {17} {18}
+sd M56 57.0 {2 8 10 16}
+sd M56 57.6 {4 6 12 14}
+drop M56 61.75 [concat 0 [span 1 17 2] 18]
+track 50.73 -16.7 30.3
+foreach {name x} {steerdl 12.955 steerdr 21.495} {
+    mos $name pfet_01v8 5 0.5 1 $x 58.55 bottom
+    tie $name {0} {0 1}
+    drop $name 61.75 {0 1}
+}
+mos steerl pfet_01v8 5 0.5 2 15.09 58.55 bottom
+mos steerr pfet_01v8 5 0.5 2 19.36 58.55 bottom
+mos MPD pfet_01v8 6.65 0.5 1 17.225 57.725 bottom
+foreach name {steerl steerr} {
+    gate $name 54.08 {0 1}
+    drop $name 61.75 {1}
+}
+sd steerl 57.0 {0}
+sd steerl 57.6 {2}
+sd steerr 57.6 {0}
+sd steerr 57.0 {2}
+gate MPD 54.08 {0}
+sd MPD 58.2 {0}
+drop MPD 61.75 {1}
+track 54.08 14.695 18.965
+track 37.2 -11.7 9.425
+track 40.35 -11.7 -1.685
+track 57.0 -11.7 20.15
+trunk -11.7 {37.2 40.35 57.0}
+track 37.8 -9.425 11.7
+track 40.95 1.685 11.7
+track 57.6 -6.45 18.57
+trunk 11.7 {37.8 40.95 57.6}
+ring n -18.25 27.4 30.9 39.05
+ring n -18.25 39.05 30.9 61.75
+rect nwell -18.25 27.4 30.9 61.75
 
 # COMMON-MODE FEEDBACK
-# Two rows of native 3.3 V devices in one diffusion each, facing a channel
-# of five tracks: MC1 MC3 MC4 MC2 on ca above, MC5 MC7 MC8 MC6 on cb below,
-# sense devices outside, vcm devices inside, dummies at the ends, in a
-# thick-oxide tap ring. Tails MTC1 and MTC2 sit beside the pair, M12 and M13
-# at the right of the load.
-foreach {row cy side} {MCa 21.8 top MCb 18.6 bottom} {
-    mos $row nfet_03v3_nvt 0.42 0.6 4 17.36 $cy $side
-    sd $row 20.7 {0}
-    sd $row 20.2 {2}
-    sd $row 19.7 {4}
-}
-foreach {name x cy side} {MCal 14.545 21.8 top MCar 20.175 21.8 top MCbl 14.545 18.6 bottom MCbr 20.175 18.6 bottom} {
-    mos $name nfet_03v3_nvt 0.42 0.6 1 $x $cy $side
+# Sense pairs: two rows of 5 V natives facing a channel of gate tracks, cross
+# coupled so that the output halves (MCA1 on cmsp, MCB1 on cmsn) and the vcm
+# halves (MCA2, MCB2) share a centre, dummies at the row ends, in a
+# thick-oxide tap ring. Row A is cf MCA1 ca MCA2 cv, row B cv MCB2 cb MCB1 cf.
+# The vcm risers are shifted off the finger centres so that they pass the
+# risers of the other row.
+mos nativea nfet_05v0_nvt 2.4 3.4 2 22.07 23.6 bottom
+mos nativeb nfet_05v0_nvt 2.4 3.4 2 22.07 17.8 top
+foreach {name x cy side ring} {nativeal 15.945 23.6 bottom 25.6 nativear 28.195 23.6 bottom 25.6
+        nativebl 15.945 17.8 top 15.8 nativebr 28.195 17.8 top 15.8} {
+    mos $name nfet_05v0_nvt 2.4 3.4 1 $x $cy $side
     tie $name {0} {0 1}
+    drop $name $ring {0 1}
 }
-foreach y {22.285 18.115} {
-    hwire m1 $y 13.3 13.985 0.26
-    hwire m1 $y 20.735 21.42 0.26
-}
-gate MCa 22.285 {1 2}
-gate MCa 22.785 {0 3}
-gate MCb 18.115 {1 2}
-gate MCb 17.615 {0 3}
-sd MCa 21.2 {1 3}
-sd MCb 19.2 {1 3}
-foreach y {22.285 18.115} {track $y 16.915 17.36}
-track 23.4 -16.0 17.36
-trunk 17.36 {18.115 22.285 23.4}
-ring mvp 13.3 17.0 21.42 23.7
-hwire m1 20.0 12.1 13.3 0.3
+gate nativea 21.3 {0}
+gate nativea 20.7 {1} -0.8
+gate nativeb 20.7 {0} 0.8
+gate nativeb 20.1 {1}
+track 20.7 13.0 23.115
+trunk 13.0 {20.7 23.4}
+sd nativea 24.2 {0}
+sd nativea 23.6 {1}
+sd nativea 23.0 {2}
+sd nativeb 18.4 {0}
+sd nativeb 17.8 {1}
+sd nativeb 17.2 {2}
+ring mvp 13.3 15.8 30.84 25.6
+hwire m1 16.5 12.1 13.3 0.3
 
-foreach name {MTC1 MTC2} x {11.15 13.45} {
+# Sense tails: one tail unit each under an lvt self cascode; MTA and MTB
+# share a source in the tail row, MTCA and MTCB stand beside the pair.
+mos sensetail nfet_01v8 3.2 0.5 2 14.61 0 top
+mos sensetaildr nfet_01v8 3.2 0.5 1 16.385 0 top
+gate sensetail 1.875 {0 1}
+sd sensetail 0.05 {0}
+sd sensetail 0.65 {2}
+drop sensetail -2.25 {1}
+tie sensetaildr {0} {0 1}
+drop sensetaildr -2.25 {0 1}
+track 1.875 -0.395 16.3
+foreach name {MTCA MTCB} x {11.15 13.45} {
     mos $name nfet_01v8_lvt 10 0.5 2 $x 8.2 top
     gate $name 13.475 {0 1}
-    sd $name 12.0 {0 2}
     sd $name 4.6 {1}
 }
-track 13.475 11.15 14.9
-track 1.875 0 14.9
-trunk 14.9 {1.875 13.475}
-track 0.05 7.505 11.15
-track 0.65 9.085 13.45
-trunk 11.15 {0.05 4.6}
-trunk 13.45 {0.65 4.6}
-track 21.2 11.9 16.47
-track 19.2 14.2 16.47
-trunk 11.9 {12.0 21.2}
-trunk 14.2 {12.0 19.2}
-ring p 9.6 2.55 15.0 14.6
+sd MTCA 12.6 {0 2}
+sd MTCB 12.0 {0 2}
+track 13.475 11.15 16.3
+trunk 16.3 {1.875 13.475}
+track 0.05 12.3 13.82
+track 4.6 11.15 12.3
+trunk 12.3 {0.05 4.6}
+track 4.6 13.45 15.4
+trunk 15.4 {0.65 4.6}
+track 12.6 10.36 22.07
+trunk 22.07 {12.6 23.6}
+track 12.0 12.66 14.9
+track 17.8 14.9 22.07
+trunk 14.9 {12.0 17.8}
+ring p 9.6 2.55 30.9 14.6
 
-mos M12 pfet_01v8 10 1 3 16.915 56.05 bottom
-gate M12 50.73 {0 1 2}
-sd M12 53.75 {0 2}
-drop M12 61.75 {1 3}
-mos M13 pfet_01v8_lvt 10 1 1 12.15 44.71 top
-gate M13 50.03 {0}
-sd M13 44.75 {1}
-sd M13 45.75 {0}
-track 44.75 12.795 16.45
-track 45.75 11.505 19.0
-track 20.7 14.95 15.58
-track 20.2 16.45 17.36
-track 19.7 15.7 19.14
-trunk 14.95 {20.7 37.2 40.35 51.75}
-trunk 15.7 {19.7 37.8 40.95 52.35}
-trunk 16.45 {20.2 44.75 53.75}
-stack 19.0 23.7
-trunk 19.0 {23.7 45.75}
+# Folds: each half of an MF or MV string is two fingers of half its width, so
+# that the strings fit the cascode rows: vdda MF2 fm MF1 cf MF1 fm MF2 vdda
+# twice, a dummy finger at each end. MF in the upper row over MV in the lower
+# one, the same fingers at the same places; their lvt cascodes beside them.
+mos MFC pfet_01v8_lvt 7 1 1 13.5 46.21 top
+gate MFC 50.03 {0}
+sd MFC 42.4 {0}
+sd MFC 41.8 {1}
+mos MF pfet_01v8 9.1 1 10 21.545 45.16 top
+gate MF 50.73 [span 1 8]
+tie MF {0} {0}
+tie MF {9} {10}
+drop MF 39.05 {0 1 5 9 10}
+sd MF 41.2 {2 4 6 8}
+sd MF 41.8 {3 7}
+mos MVC pfet_01v8_lvt 5 1 1 13.5 30.9 bottom
+gate MVC 28.08 {0}
+sd MVC 35.2 {0}
+sd MVC 34.6 {1}
+mos MV pfet_01v8 6.85 1 10 21.545 31.825 bottom
+gate MV 28.08 [span 1 8]
+tie MV {0} {0}
+tie MV {9} {10}
+drop MV 39.05 {0 1 5 9 10}
+sd MV 34.0 {2 4 6 8}
+sd MV 34.6 {3 7}
+track 28.08 20.9 30.3
+trunk 30.3 {28.08 50.73}
+
+# Fold mirrors: 3.2/1 units in the tail row, in pairs that share a source,
+# MNM MNM, MND MNM, MVD MVM, dummies at the ends. Each unit has one end of a
+# diffusion and one shared stripe, so all six see the same edges.
+foreach {name x} {mirrordl 18.015 mirrordr 29.405} {
+    mos $name nfet_01v8 3.2 1 1 $x 0 top
+    tie $name {0} {0 1}
+    drop $name -2.25 {0 1}
+}
+foreach {name x} {gaina 20.54 gainb 23.71 fold 26.88} {
+    mos $name nfet_01v8 3.2 1 2 $x 0 top
+    gate $name 1.875 {0 1}
+    drop $name -2.25 {1}
+}
+sd gaina -0.55 {0 2}
+sd gainb -0.55 {2}
+sd gainb 0.05 {0}
+sd fold 0.65 {0}
+sd fold -1.15 {2}
+track 1.875 19.895 25.3
+track 1.875 26.235 26.9
+track -0.55 18.6 25.0
+track 0.05 22.42 25.3
+track 0.65 25.59 26.9
+track -1.15 28.17 28.9
+
+# Fold diode clamps
+foreach {name x d s} {MCH 25.8 0 1 MCW 26.83 1 0} {
+    mos $name nfet_01v8 0.5 0.15 1 $x 3.6 top
+    gate $name 4.7 {0}
+    sd $name 3.6 [list $d]
+    drop $name 2.55 [list $s]
+}
+track 3.6 25.3 25.58
+track 3.6 26.9 27.05
+track 2.55 -18.1 24.4
+trunk 24.4 {2.55 4.7}
+track 4.7 24.4 26.83
+
+# Steered gate clamp
+mos MCG pfet_01v8 1 0.15 1 23.06 56.05 bottom
+gate MCG 54.7 {0}
+sd MCG 58.2 {0}
+drop MCG 61.75 {1}
+track 58.2 16.83 22.84
+
+# Fold nets between the rows
+trunk 18.6 {-0.55 54.08 58.2}
+trunk 25.3 {0.05 1.875 3.6 42.4}
+trunk 26.9 {0.65 1.875 3.6 35.2}
+trunk 28.9 {-1.15 17.2 24.2 41.8}
+trunk 29.6 {18.4 23.0 34.6}
+track 42.4 12.855 25.3
+track 41.8 14.145 28.9
+track 35.2 12.855 26.9
+track 34.6 14.145 29.6
+track 24.2 18.38 28.9
+track 17.2 25.76 28.9
+track 23.0 25.76 29.6
+track 18.4 18.38 29.6
 
 # POWER-DOWN CLAMPS AND INVERTER
 mos MPI pfet_01v8 1 0.15 1 -17.28 56.05 bottom
 gate MPI 55.23 {0}
 sd MPI 57.75 {0}
 drop MPI 61.75 {1}
-mos MNI nfet_01v8 0.5 0.15 1 -13.0 0 top
+mos MNI nfet_01v8 0.5 0.15 1 -14.3 0 top
 gate MNI 0.525 {0}
 sd MNI -1.2 {0}
 drop MNI -2.25 {1}
@@ -382,19 +492,21 @@ track 24.0 -13.72 -11.355
 track 24.6 -12.62 -11.355
 track 29.0 -13.42 -10.715
 track 29.6 -12.12 -10.715
-track 0.525 -13.0 -18.1
+track 0.525 -14.3 -18.1
 track 18.725 -12.4 -18.1
 track 55.23 -17.28 -18.1
-trunk -18.1 {0.525 18.725 55.23}
-track -1.2 -13.22 -18.8
+trunk -18.1 {0.525 2.55 18.725 55.23}
+track -1.2 -14.52 -18.8
 track 28.08 -11.8 -18.8
 track 57.75 -17.5 -18.8
-trunk -18.8 {-1.2 28.08 57.75}
+track 54.7 -18.8 23.06
+trunk -18.8 {-1.2 28.08 54.7 57.75}
 
 # BIAS TRUNKS
-track 13.475 -11.92 -16.0
+track 23.4 -16.0 13.0
 track 31.5 -11.48 -16.0
 trunk -16.0 {13.475 23.4 31.5}
+track 13.475 -11.92 -16.0
 track 11.8 -10.36 -16.7
 trunk -16.7 {11.8 50.73}
 
@@ -403,12 +515,13 @@ trunk -16.7 {11.8 50.73}
 set port 0
 foreach {name layer x y} {
     vdda m1 -18.37 45.0  vss m1 -15.72 0.0  vcm m3 -16.0 20.0  ginp m2 0.0 13.975
-    ginn m2 0.0 13.475  outp m3 0.6 36.0  outn m3 -0.6 36.0  cmsp m2 17.36 22.785
-    cmsn m2 17.36 17.615  pd m3 -18.1 10.0  vbn_tail m3 14.9 8.0  vbp_load m3 -16.7 30.0
+    ginn m2 0.0 13.475  outp m3 0.6 36.0  outn m3 -0.6 36.0  cmsp m2 20.225 21.3
+    cmsn m2 23.915 20.1  pd m3 -18.1 10.0  vbn_tail m3 16.3 8.0  vbp_load m3 -16.7 30.0
     vbp_cas m3 11.0 36.0
 } {pin $name $layer $x $y [incr port]}
 foreach {name layer x y} {
-    vcasn m3 -17.4 20.0  cs m2 0.0 4.0  xn m2 0.0 11.8  xp m2 0.52 12.5  sn m3 14.95 30.0  sp m3 15.7 30.0
+    vcasn m3 -17.4 20.0  cs m2 0.0 4.0  xn m2 0.0 11.8  xp m2 0.52 12.5  sn m3 -11.7 45.0
+    sp m3 11.7 45.0  cg m3 18.6 10.0
 } {pin $name $layer $x $y}
 
 # Magic starts with an empty cell that writeall would try to save
