@@ -5,16 +5,16 @@ from pathlib import Path
 
 from measure.waves import MeasureError
 
-CONFIGS = (Path("signoff/bitco.limits.toml"), Path("signoff/bitco.toml"))
+MAIN = "bitco"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = "<!-- results: typed out by python3 -m measure.table from a run's values.csv -->"
 END = "<!-- end of results -->"
 
 
-def rows(configs=CONFIGS):
-    """Every [[spec]] row of the configurations, in their order."""
+def rows(name, folder=Path("signoff")):
+    """Every [[spec]] row of a configuration and its locked limits, in their order."""
     found = []
-    for path in configs:
+    for path in (folder / f"{name}.limits.toml", folder / f"{name}.toml"):
         if not path.is_file():
             raise MeasureError(f"{path}: no such file")
         found += tomllib.loads(path.read_text()).get("spec", [])
@@ -22,7 +22,8 @@ def rows(configs=CONFIGS):
 
 
 def read_values(paths):
-    """Worst value of each row at each corner, over every 'at' variant of that corner."""
+    """Values of each row at each corner, over every 'at' variant of that corner, and the netlists
+    that the run names for the row."""
     values = {}
     for path in paths:
         path = Path(path)
@@ -30,8 +31,8 @@ def read_values(paths):
             raise MeasureError(f"{path}: no such file")
         with path.open(newline="") as handle:
             reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise MeasureError(f"{path}: no row, where and value columns")
+            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+                raise MeasureError(f"{path}: no row, where, value and netlist columns")
             for record in reader:
                 corner = record["where"].replace(",", " ").split()[0] if record["where"] else ""
                 if corner not in CORNERS:
@@ -40,7 +41,11 @@ def read_values(paths):
                     value = float(record["value"])
                 except (TypeError, ValueError):
                     raise MeasureError(f"{path}: unreadable value '{record['value']}'") from None
-                values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+                if not record["netlist"]:
+                    raise MeasureError(f"{path}: no netlist for {record['row']}")
+                found = values.setdefault(record["row"], {"corners": {}, "netlists": set()})
+                found["corners"].setdefault(corner, []).append(value)
+                found["netlists"].add(record["netlist"])
     return values
 
 
@@ -56,29 +61,34 @@ def number(value):
     return f"{value:.3g}"
 
 
-def table(spec_rows, values):
-    lines = ["| row | limit | unit | tt | ss_cold | ff_hot | status |", "|---|---|---|---|---|---|---|"]
+HEADER = ["| row | limit | unit | tt | ss_cold | ff_hot | netlist | status |", "|---|---|---|---|---|---|---|---|"]
+
+
+def table(spec_rows, values, label=""):
+    lines = []
     for row in spec_rows:
         limit = f"at least {number(row['min'])}" if "min" in row else f"at most {number(row['max'])}"
-        found = values.get(row["name"], {})
+        found = values.get(row["name"], {"corners": {}, "netlists": set()})
         cells, missed = [], []
         for corner in CORNERS:
-            if corner in found:
-                figure = worst(row, found[corner])
+            if corner in found["corners"]:
+                figure = worst(row, found["corners"][corner])
                 cells.append(number(figure))
                 if not met(row, figure):
                     missed.append(corner)
             else:
                 cells.append("not run")
-        if not found:
+        if not found["corners"]:
             status = "not built"
         elif missed:
             status = "missed at " + ", ".join(missed)
         else:
             status = "met where run"
-        if row.get("stretch") and found:
+        if row.get("stretch") and found["corners"]:
             status += " (stretch)"
-        lines.append(f"| {row['name']} | {limit} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
+        netlist = ", ".join(sorted(found["netlists"])) or "none"
+        lines.append(f"| {label}{row['name']} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {netlist} | {status} |")
     return "\n".join(lines)
 
 
@@ -92,12 +102,16 @@ def insert(readme, text):
 
 
 def main(argv):
-    if len(argv) < 4:
-        print("usage: python3 -m measure.table README RUN_NAME VALUES_CSV...", file=sys.stderr)
+    if len(argv) < 4 or any("=" not in item for item in argv[3:]):
+        print("usage: python3 -m measure.table README RUN_NAME CONFIG=VALUES_CSV...", file=sys.stderr)
         return 2
     try:
-        text = f"Figures from {argv[2]}.\n\n" + table(rows(), read_values(argv[3:]))
-        insert(Path(argv[1]), text)
+        lines = list(HEADER)
+        for item in argv[3:]:
+            name, path = item.split("=", 1)
+            label = "" if name == MAIN else f"{name} "
+            lines.append(table(rows(name), read_values([path]), label))
+        insert(Path(argv[1]), f"Figures from {argv[2]}.\n\n" + "\n".join(lines))
     except MeasureError as error:
         print(f"table: {error}", file=sys.stderr)
         return 1

@@ -24,21 +24,31 @@ def test_max_row_takes_largest_variant(tmp_path, order):
     figures = {"1u": 40.0, "100u": 120.0}
     path = write_values(tmp_path, [f"settling,tt ramp={ramp},{figures[ramp]},ns,schematic" for ramp in order])
     text = table([SETTLING], read_values([path]))
-    assert line_of(text, "settling") == "| settling | at most 100 | ns | 120 | not run | not run | missed at tt |"
+    assert line_of(text, "settling") == "| settling | at most 100 | ns | 120 | not run | not run | schematic | missed at tt |"
 
 
 @pytest.mark.parametrize("order", [(70.0, 50.0), (50.0, 70.0)])
 def test_min_row_takes_smallest_variant(tmp_path, order):
     path = write_values(tmp_path, [f"dc_gain,ss_cold temp={i},{value},dB,schematic" for i, value in enumerate(order)])
     text = table([GAIN], read_values([path]))
-    assert line_of(text, "dc_gain") == "| dc_gain | at least 56 | dB | not run | 50 | not run | missed at ss_cold |"
+    assert line_of(text, "dc_gain") == "| dc_gain | at least 56 | dB | not run | 50 | not run | schematic | missed at ss_cold |"
 
 
 def test_met_row_and_sample_statistic(tmp_path):
-    path = write_values(tmp_path, ["dc_gain,tt,64.18,dB,schematic", "dc_gain,ff_hot,60.88,dB,schematic",
-                                   'dc_gain,"ss_cold, sigma of 30 samples",64.26,dB,schematic'])
+    path = write_values(tmp_path, ["dc_gain,tt,64.18,dB,layout", "dc_gain,ff_hot,60.88,dB,layout",
+                                   'dc_gain,"ss_cold, sigma of 30 samples",64.26,dB,layout'])
     text = table([GAIN], read_values([path]))
-    assert line_of(text, "dc_gain") == "| dc_gain | at least 56 | dB | 64.2 | 64.3 | 60.9 | met where run |"
+    assert line_of(text, "dc_gain") == "| dc_gain | at least 56 | dB | 64.2 | 64.3 | 60.9 | layout | met where run |"
+
+
+def test_netlists_of_a_row_are_listed(tmp_path):
+    path = write_values(tmp_path, ["dc_gain,tt,64.18,dB,schematic", "dc_gain,ff_hot,60.88,dB,layout"])
+    assert "| layout, schematic |" in line_of(table([GAIN], read_values([path])), "dc_gain")
+
+
+def test_label_prefixes_the_row(tmp_path):
+    path = write_values(tmp_path, ["dc_gain,tt,64.18,dB,layout"])
+    assert line_of(table([GAIN], read_values([path]), "ota "), "ota").startswith("| ota dc_gain | at least 56 |")
 
 
 def test_row_without_values_is_not_built(tmp_path):
@@ -68,6 +78,11 @@ def test_garbled_value_fails(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_values([write_values(tmp_path, ["dc_gain,nokit_corner,64,dB,schematic"])])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_values([write_values(tmp_path, ["dc_gain,tt,64,dB,"])])
 
 
 def test_file_without_columns_fails(tmp_path):
