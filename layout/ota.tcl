@@ -170,23 +170,25 @@ proc pin {name layer x y {port 0}} {
 load ota
 
 # INPUT PAIR
-# ABBA in one diffusion, three fingers per unit: M1A M2A M2B M1B, drains
-# outside, separate dummies at both ends, in its own substrate ring.
-mos pair nfet_01v8_lvt 10 0.75 12 0 8.2 top
-mos pairdl nfet_01v8_lvt 10 0.75 2 -7.87 8.2 top
-mos pairdr nfet_01v8_lvt 10 0.75 2 7.87 8.2 top
-gate pair 13.475 [span 3 8]
-gate pair 13.975 {0 1 2 9 10 11}
-track 13.475 -5.72 5.72
-sd pair 4.0 [span 1 11 2]
-sd pair 11.8 {0 2 10 12}
-sd pair 12.5 {4 6 8}
-track 12.5 -6.24 6.24
-foreach {name x0 x1} {pairdl -9.6 -8.9 pairdr 8.9 9.6} {
+# ABBA in one diffusion, six fingers per unit: M1A M2A M2B M1B, sources at
+# both ends and between the units, so that xn and xp each have six inner
+# drain stripes. Separate dummies at both ends, in its own substrate ring.
+# Fingers of 8 um, so that the units and their gate tracks fit the row.
+mos pair nfet_01v8_lvt 8 0.75 24 0 9.2 top
+mos pairdl nfet_01v8_lvt 8 0.75 2 -14.11 9.2 top
+mos pairdr nfet_01v8_lvt 8 0.75 2 14.11 9.2 top
+gate pair 13.475 [span 6 17] 0.52
+gate pair 13.975 [concat [span 0 5] [span 18 23]] 0.52
+track 13.475 -9.36 9.36
+sd pair 5.8 [span 0 24 2]
+sd pair 11.8 {1 3 5 19 21 23}
+sd pair 12.5 {7 9 11 13 15 17}
+track 12.5 -11.44 11.44
+foreach {name x0 x1} {pairdl -15.84 -15.15 pairdr 15.15 15.84} {
     tie $name {0 1} {0 1 2}
     hwire m1 13.475 $x0 $x1 0.26
 }
-ring p -9.6 2.55 9.6 14.6
+ring p -15.84 2.55 15.84 14.6
 
 # NMOS CASCODES
 # ABBA units of four fingers, M3 outside, gates on vcasn. The output
@@ -204,14 +206,13 @@ foreach y {16.0 16.6} {track $y -10.065 10.065}
 foreach y {24.0 24.6} {track $y -11.355 11.355}
 foreach x {-5.5 5.5} {trunk $x {11.8 16.0}}
 foreach x {-1.5 1.5} {trunk $x {12.5 16.6}}
-ring p -15.6 14.6 12.1 26.2
+ring p -15.84 14.6 12.1 26.2
 
 # TAIL AND REPLICA SINK
 # One diffusion of 3.2/0.5 units on vbn_tail, symmetric about its centre: an
 # ML string (S) at each end, M9 pairs on cs (M) and ML groups (G) between,
 # S MMM G MMM G MMM S. A string is ML2 on vss and ML1 on nl with nm between;
 # a group is two strings that share nl. Sources on vss between the units.
-# MLR copies a pair unit at vcm beside the pair.
 mos tail nfet_01v8 3.2 0.5 30 0 0 top
 mos taildl nfet_01v8 3.2 0.5 1 -12.835 0 top
 mos taildr nfet_01v8 3.2 0.5 1 12.835 0 top
@@ -224,23 +225,30 @@ foreach name {taildl taildr} {
     tie $name {0} {0 1}
     drop $name -2.25 {0 1}
 }
-foreach x {-3.1 3.1} {trunk $x {-0.55 4.0}}
-mos MLR nfet_01v8_lvt 10 0.75 2 -11.4 8.2 top
-gate MLR 13.475 {0 1}
-sd MLR 11.8 {0 2}
+foreach x {-3.1 3.1} {trunk $x {-0.55 5.8}}
+ring p -15.84 -2.25 30.9 2.55
+
+# MLR, the pair's replica at vcm, beside the pair in the ring of the sense
+# tails. Its source reaches nl on the tail row past the pair's dummy.
+mos MLR nfet_01v8_lvt 10 0.75 2 17.57 8.2 top
+gate MLR 13.975 {0 1}
+track 13.975 13.0 17.05
+sd MLR 11.2 {0 2}
+track 11.2 16.53 30.3
 sd MLR 4.6 {1}
-trunk -11.4 {0.65 4.6}
-ring p -15.6 -2.25 30.9 2.55
-ring p -15.6 2.55 -9.6 14.6
+track 4.6 14.7 17.57
+track 0.65 11.85 14.7
+trunk 14.7 {0.65 4.6}
 
 # LEVEL SHIFTER AND ITS FEED
-# M10 is a diode on cs beside the pair, fed by M11 at the load's density;
-# MCL3 clamps vcasn to vdda in power-down.
-mos M10 nfet_01v8 1.15 1 1 -13.8 6.0 top
+# M10 is a diode on cs beside the pair, in a ring of its own, fed by M11 at
+# the load's density; MCL3 clamps vcasn to vdda in power-down.
+mos M10 nfet_01v8 1.15 1 1 -17.175 6.0 top
 tie M10 {0} {0}
 gate M10 6.85 {0}
-sd M10 4.0 {1}
-track 4.0 -5.2 -13.155
+sd M10 5.8 {1}
+track 5.8 -16.53 -12.48
+ring p -18.51 2.55 -15.84 14.6
 mos M11 pfet_01v8 10 1 1 -15.625 56.05 bottom
 gate M11 50.73 {0}
 sd M11 52.75 {0}
@@ -250,7 +258,7 @@ gate MCL3 54.7 {0}
 sd MCL3 58.35 {0}
 drop MCL3 61.75 {1}
 track 25.525 -17.4 -9.42
-track 6.85 -13.8 -17.4
+track 6.85 -17.175 -17.4
 track 52.75 -16.27 -17.4
 track 58.35 -13.52 -17.4
 trunk -17.4 {6.85 25.525 52.75 58.35}
@@ -283,7 +291,7 @@ tie M56 {17} {18}
 sd M56 57.0 {2 8 10 16}
 sd M56 57.6 {4 6 12 14}
 drop M56 61.75 [concat 0 [span 1 17 2] 18]
-track 50.73 -16.7 30.3
+track 50.73 -15.625 30.3
 foreach {name x} {steerdl 12.955 steerdr 21.495} {
     mos $name pfet_01v8 5 0.5 1 $x 58.55 bottom
     tie $name {0} {0 1}
@@ -336,7 +344,7 @@ gate nativea 20.7 {1} -0.8
 gate nativeb 20.7 {0} 0.8
 gate nativeb 20.1 {1}
 track 20.7 13.0 23.115
-trunk 13.0 {20.7 23.4}
+trunk 13.0 {13.975 20.7 23.4}
 sd nativea 24.2 {0}
 sd nativea 23.6 {1}
 sd nativea 23.0 {2}
@@ -347,7 +355,7 @@ ring mvp 13.3 15.8 30.84 25.6
 hwire m1 16.5 12.1 13.3 0.3
 
 # Sense tails: one tail unit each under an lvt self cascode; MTA and MTB
-# share a source in the tail row, MTCA and MTCB stand beside the pair.
+# share a source in the tail row, MTCB and MTCA stand beside MLR.
 mos sensetail nfet_01v8 3.2 0.5 2 14.61 0 top
 mos sensetaildr nfet_01v8 3.2 0.5 1 16.385 0 top
 gate sensetail 1.875 {0 1}
@@ -357,26 +365,26 @@ drop sensetail -2.25 {1}
 tie sensetaildr {0} {0 1}
 drop sensetaildr -2.25 {0 1}
 track 1.875 -0.395 16.3
-foreach name {MTCA MTCB} x {11.15 13.45} {
+foreach name {MTCB MTCA} x {20.12 22.42} {
     mos $name nfet_01v8_lvt 10 0.5 2 $x 8.2 top
     gate $name 13.475 {0 1}
     sd $name 4.6 {1}
 }
 sd MTCA 12.6 {0 2}
 sd MTCB 12.0 {0 2}
-track 13.475 11.15 16.3
+track 13.475 16.3 22.025
 trunk 16.3 {1.875 13.475}
-track 0.05 12.3 13.82
-track 4.6 11.15 12.3
-trunk 12.3 {0.05 4.6}
-track 4.6 13.45 15.4
-trunk 15.4 {0.65 4.6}
-track 12.6 10.36 22.07
+track 0.05 13.82 21.5
+track 4.6 21.5 22.42
+trunk 21.5 {0.05 4.6}
+track 0.65 15.4 19.3
+track 4.6 19.3 20.12
+trunk 19.3 {0.65 4.6}
 trunk 22.07 {12.6 23.6}
-track 12.0 12.66 14.9
-track 17.8 14.9 22.07
-trunk 14.9 {12.0 17.8}
-ring p 9.6 2.55 30.9 14.6
+track 12.0 20.91 21.0
+track 17.8 21.0 22.07
+trunk 21.0 {12.0 17.8}
+ring p 15.84 2.55 30.9 14.6
 
 # Folds: each half of an MF or MV string is two fingers of half its width, so
 # that the strings fit the cascode rows: vdda MF2 fm MF1 cf MF1 fm MF2 vdda
@@ -405,7 +413,7 @@ drop MV 39.05 {0 1 5 9 10}
 sd MV 34.0 {2 4 6 8}
 sd MV 34.6 {3 7}
 track 28.08 20.9 30.3
-trunk 30.3 {28.08 50.73}
+trunk 30.3 {11.2 28.08 50.73}
 
 # Fold mirrors: 3.2/1 units in the tail row, in pairs that share a source,
 # MNM MNM, MND MNM, MVD MVM, dummies at the ends. Each unit has one end of a
@@ -505,22 +513,19 @@ trunk -18.8 {-1.2 28.08 54.7 57.75}
 # BIAS TRUNKS
 track 23.4 -16.0 13.0
 track 31.5 -11.48 -16.0
-trunk -16.0 {13.475 23.4 31.5}
-track 13.475 -11.92 -16.0
-track 11.8 -10.36 -16.7
-trunk -16.7 {11.8 50.73}
+trunk -16.0 {23.4 31.5}
 
 # LABELS
 # Ports in the order of the schematic, then inner nets for probes
 set port 0
 foreach {name layer x y} {
-    vdda m1 -18.37 45.0  vss m1 -15.72 0.0  vcm m3 -16.0 20.0  ginp m2 0.0 13.975
-    ginn m2 0.0 13.475  outp m3 0.6 36.0  outn m3 -0.6 36.0  cmsp m2 20.225 21.3
-    cmsn m2 23.915 20.1  pd m3 -18.1 10.0  vbn_tail m3 16.3 8.0  vbp_load m3 -16.7 30.0
+    vdda m1 -18.37 45.0  vss m1 -15.72 0.0  vcm m3 -16.0 27.0  ginp m2 0.0 13.975
+    ginn m2 -2.0 13.475  outp m3 0.6 36.0  outn m3 -0.6 36.0  cmsp m2 20.225 21.3
+    cmsn m2 23.915 20.1  pd m3 -18.1 10.0  vbn_tail m3 16.3 8.0  vbp_load m3 30.3 40.0
     vbp_cas m3 11.0 36.0
 } {pin $name $layer $x $y [incr port]}
 foreach {name layer x y} {
-    vcasn m3 -17.4 20.0  cs m2 0.0 4.0  xn m2 0.0 11.8  xp m2 0.52 12.5  sn m3 -11.7 45.0
+    vcasn m3 -17.4 20.0  cs m2 0.52 5.8  xn m2 0.0 11.8  xp m2 0.52 12.5  sn m3 -11.7 45.0
     sp m3 11.7 45.0  cg m3 18.6 10.0
 } {pin $name $layer $x $y}
 

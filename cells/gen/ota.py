@@ -19,13 +19,13 @@ PINS = [
 # Transistor row: name, model, W, L, nf, mult, (drain, gate, source, bulk), (x, y), reason
 SECTIONS = [
     ("INPUT PAIR AND TAIL", (0, 560), [], [
-        ("M1A", "nfet_01v8_lvt", 48, 0.75, 4, 1, ("xn", "ginp", "cs", "vss"), (0, 400),
+        ("M1A", "nfet_01v8_lvt", 48, 0.75, 6, 1, ("xn", "ginp", "cs", "vss"), (0, 400),
          "pair, half of a side: 45 uA; 96/0.75 a side, W L 72 um2, g_m 1.50 mS ff 85 C for 80 MHz into 2.7 pF"),
-        ("M2A", "nfet_01v8_lvt", 48, 0.75, 4, 1, ("xp", "ginn", "cs", "vss"), (750, 400),
+        ("M2A", "nfet_01v8_lvt", 48, 0.75, 6, 1, ("xp", "ginn", "cs", "vss"), (750, 400),
          "pair, half of a side: 45 uA; 96/0.75 a side, W L 72 um2, g_m 1.50 mS ff 85 C for 80 MHz into 2.7 pF"),
-        ("M2B", "nfet_01v8_lvt", 48, 0.75, 4, 1, ("xp", "ginn", "cs", "vss"), (1500, 400),
+        ("M2B", "nfet_01v8_lvt", 48, 0.75, 6, 1, ("xp", "ginn", "cs", "vss"), (1500, 400),
          "pair, half of a side: 45 uA; 96/0.75 a side, W L 72 um2, g_m 1.50 mS ff 85 C for 80 MHz into 2.7 pF"),
-        ("M1B", "nfet_01v8_lvt", 48, 0.75, 4, 1, ("xn", "ginp", "cs", "vss"), (2250, 400),
+        ("M1B", "nfet_01v8_lvt", 48, 0.75, 6, 1, ("xn", "ginp", "cs", "vss"), (2250, 400),
          "pair, half of a side: 45 uA; 96/0.75 a side, W L 72 um2, g_m 1.50 mS ff 85 C for 80 MHz into 2.7 pF"),
         ("M9", "nfet_01v8", 3.2, 0.5, 1, 18, ("cs", "vbn_tail", "vss", "vss"), (0, 800),
          "tail, 18 reference units: 190 uA, V_DSAT 0.11-0.13 V"),

@@ -25,8 +25,14 @@ Each on a working copy, schematic, ff_hot unless named, 2026-12-25.
 
 ## Fix
 
-The pair units are 48/0.75 with four fingers, 96/0.75 a side, g_m 1.50 mS a side at ff_hot. The
+The pair units are 48/0.75, 96/0.75 a side, g_m 1.50 mS a side at ff_hot. The
 wider pair also lowers V_DSAT1 and so raises the pair's margin at the swing edge, and its larger
 area lowers the offset. The extra gate capacitance lowers the feedback factor a little, which the
 settling and phase-margin rows absorb (loop phase margin 86 deg at ff_hot, 71 deg in unity feedback
 at ss_cold).
+
+The layout draws each unit as six fingers of 8 um, so that the pair fits the row that held its
+10 um fingers before. Six fingers give the schematic the same drain area as four (three drain
+stripes of 8 um against two of 12 um). With the pair drawn and extracted (capacitance only) and the
+other blocks from the schematic, ugf is 92.3 MHz at tt, 103.2 MHz at ss_cold and 85.2 MHz at ff_hot
+(`signoff sim signoff/bitco.toml ac --corner CORNER`, 2026-12-25).
