@@ -29,5 +29,12 @@ view.set_config("background-color", "#ffffff")
 view.set_config("text-visible", "true")
 view.set_config("grid-visible", "false")
 view.max_hier()
-view.zoom_fit()
-view.save_image(png, 640, 1000)
+
+# The image takes the layout's aspect ratio at a fixed height, so that no
+# white bands are left beside it
+HEIGHT = 1000
+box = view.active_cellview().cell.dbbox()
+if box.empty() or box.width() <= 0 or box.height() <= 0:
+    raise RuntimeError(f"{gds}: the top cell is empty")
+view.zoom_box(box)
+view.save_image(png, round(HEIGHT * box.width() / box.height()), HEIGHT)
