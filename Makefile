@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 # signoff runs each bench's post step as python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist schematics rtl venv layout layout-png test logic selftest signoff sweeps crossings offset200 plots clean
+.PHONY: all netlist schematics rtl venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots clean
 
 all: netlist rtl layout
 
@@ -66,13 +66,16 @@ signoff: all venv
 	$(WITH_VENV) signoff run signoff/ota.toml
 
 # LONGER SWEEPS
-sweeps: crossings offset200
+sweeps: crossings offset200 dcgain30
 
 crossings: all venv
 	$(WITH_VENV) $(PYTHON) -m measure.sweeps crossings doc/runs/crossings.md
 
 offset200: all venv
 	$(WITH_VENV) $(PYTHON) -m measure.sweeps offset200 doc/runs/offset200.md
+
+dcgain30: all venv
+	$(WITH_VENV) $(PYTHON) -m measure.sweeps dcgain30 doc/runs/dcgain-mismatch.md
 
 plots: all venv
 	for bench in system settle loop; do $(WITH_VENV) signoff sim signoff/bitco.toml $$bench --corner tt || exit 1; done

@@ -178,19 +178,33 @@ def loop(folder):
 CM_POINTS = (("cm0", "_zero", 0.0), ("cm_p04", "_plus", 0.4), ("cm_m04", "_minus", -0.4),
              ("cm_p08", "_plus08", 0.8), ("cm_m08", "_minus08", -0.8))
 CM_RANGE = ("cm0", "cm_p04", "cm_m04")
+CM_TOLERANCE = 0.05
+
+
+def cm_point_reached(prefix, vod, target):
+    """Points in the range lie within CM_TOLERANCE of their target. A point beyond it may fall short,
+    where the output can't reach it, but still lies beyond the swing edge on the target's side."""
+    if abs(vod - target) <= CM_TOLERANCE:
+        return
+    if prefix in CM_RANGE:
+        raise MeasureError(f"{prefix}: differential output {vod:.4g} V, not near {target:.4g} V")
+    if not SWING_EDGE <= vod * np.sign(target) <= abs(target):
+        raise MeasureError(f"{prefix}: differential output {vod:.4g} V, neither near {target:.4g} V "
+                           f"nor beyond the {SWING_EDGE:.4g} V swing edge towards it")
 
 
 def cmloop(folder):
     """Common-mode loop gain at each differential output of CM_POINTS. The phase margin is the
-    worst over the output range (zero and the +-0.4 V swing edges); at +-0.8 V, beyond the range,
-    only the DC loop gain and the output common mode are printed."""
+    worst over the output range (zero and the +-0.4 V swing edges). At +-0.8 V, beyond the range,
+    the differential output reached, the DC loop gain and the output common mode are printed."""
     result, margins = {}, []
     for prefix, label, target in CM_POINTS:
         op = read_table(folder / f"{prefix}_op.txt", min_rows=1)
         vod = float(column(op, "vod")[0])
-        if abs(vod - target) > 0.05:
-            raise MeasureError(f"{prefix}: differential output {vod:.4g} V, not near {target:.4g} V")
+        cm_point_reached(prefix, vod, target)
         f, gain = loop_gain(folder, prefix, "common")
+        if prefix not in CM_RANGE:
+            result[f"vod{label}_v"] = vod
         result[f"dc_gain{label}_db"] = 20 * np.log10(abs(gain[0]))
         result[f"vocm{label}_v"] = float(column(op, "vocm")[0])
         if prefix in CM_RANGE:

@@ -1,48 +1,88 @@
+import math
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime, timezone
 from pathlib import Path
 
+BITCO = "signoff/bitco.toml"
 CROSSINGS = "sweeps/crossings.toml"
 CROSSING_CORNERS = ["ss_cold", "ff_hot_low_supply", "ff_hot_passives_high", "ss_cold_passives_low",
                     "sf_hot_low_supply", "fs_cold_high_supply"]
-CROSSING_BENCHES = ["margins", "loop", "settle", "wake", "pd"]
-WORKERS = 4
+CROSSING_BENCHES = ["margins", "loop", "cmloop", "settle", "wake", "pd"]
+WORKERS = 3
 RUN_LINE = re.compile(r"^(\w+) ([^:]+): (.*)$")
 SPREAD = re.compile(r"^(\S+?)\.\.(\S+)\(sigma (\S+)\)$")  # min..max(sigma s) of a mismatch run
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+OFFSET_LIMITS = {"vos_mv": ("input offset, row offset", 3),
+                 "vocm_error_mv": ("output common-mode error, project row vocm_mismatch", 15)}
+DCGAIN_SAMPLES = 30
+DCGAIN_CORNER = "ff_hot"
+DCGAIN_RUNS = Path("build/signoff/bitco.sim.dcgain/spec/dcgain")
 
 
-def parse_run(stdout, bench):
-    """Figures of one bench from signoff sim's output, and the items that could not be read."""
+class SweepError(Exception):
+    pass
+
+
+# SIGNOFF SIM OUTPUT
+
+def parse_run(stdout, bench, spread=False):
+    """Figures of one bench from signoff sim's output, and the items that could not be read. With
+    spread, the min, max and sigma of its mismatch line; without, the figures of its other lines."""
     figures, problems = {}, []
     for line in stdout.splitlines():
         match = RUN_LINE.match(line)
-        if not match or match.group(1) != bench:
+        if not match or match.group(1) != bench or match.group(2).endswith(" mismatch") != spread:
             continue
         for item in match.group(3).split(", "):
-            name, _, value = item.partition("=")
-            spread = SPREAD.match(value)
+            name, equals, value = item.partition("=")
+            found = SPREAD.match(value)
+            if not equals or spread != bool(found):
+                problems.append(item)
+                continue
             try:
-                values = [float(v) for v in (spread.groups() if spread else [value])]
+                values = [float(v) for v in (found.groups() if found else [value])]
             except ValueError:
                 problems.append(item)
                 continue
             figures.setdefault(name, []).extend(values)
     if not figures:
-        problems.append(f"no figures of {bench}")
+        problems.append(f"no {'mismatch ' if spread else ''}figures of {bench}")
     return figures, problems
 
 
-def simulate(config, bench, corner, *options):
-    """Figures printed by one signoff sim run, or the reason it gave none."""
-    command = ["signoff", "sim", config, bench, "--corner", corner, *options]
-    run = subprocess.run(command, capture_output=True, text=True)
-    figures, problems = parse_run(run.stdout, bench)
+def command_line(config, bench, corner, *options):
+    return ["signoff", "sim", config, bench, "--corner", corner, "--schematic", *options]
+
+
+def simulate(config, bench, corner, *options, spread=False):
+    """Figures printed by one signoff sim run on the schematic, the reasons it gave none, and its
+    wall time in seconds."""
+    start = time.monotonic()
+    run = subprocess.run(command_line(config, bench, corner, *options), capture_output=True, text=True)
+    figures, problems = parse_run(run.stdout, bench, spread)
     if run.returncode != 0:
-        problems.append(f"exit {run.returncode}: {run.stdout.strip().splitlines()[-1:] or run.stderr.strip()}")
-    return figures, problems
+        problems.append(f"exit {run.returncode}: {' '.join(run.stderr.split()[-40:]) or 'no message'}")
+    return figures, problems, time.monotonic() - start
 
+
+def stamp():
+    """Start time and the sources' commit, for a record's first line."""
+    def git(*words):
+        return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
+    changed = git("status", "--porcelain", "--", ".", ":!doc/runs")
+    commit = f"commit {git('rev-parse', '--short', 'HEAD')}{' with uncommitted changes' if changed else ''}"
+    return f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC on {commit}"
+
+
+def shown(values):
+    return " ".join(f"{v:.4g}" for v in values)
+
+
+# CROSSINGS
 
 def bench_at_crossings(bench):
     # one bench's runs share a folder, so its corners go one after another
@@ -50,36 +90,151 @@ def bench_at_crossings(bench):
 
 
 def crossings(report):
+    began = stamp()
     jobs = [(bench, corner) for bench in CROSSING_BENCHES for corner in CROSSING_CORNERS]
     with ThreadPoolExecutor(WORKERS) as pool:
         results = [result for per_bench in pool.map(bench_at_crossings, CROSSING_BENCHES) for result in per_bench]
-    lines = ["# Crossings", "", f"Schematic runs of `{CROSSINGS}` by `make crossings`, one per bench and corner.", "",
-             "| bench | corner | figures | problems |", "|---|---|---|---|"]
-    for (bench, corner), (figures, problems) in zip(jobs, results):
-        shown = ", ".join(f"{name} {' '.join(f'{v:.4g}' for v in values)}" for name, values in figures.items())
-        lines.append(f"| {bench} | {corner} | {shown} | {'; '.join(problems) or 'none'} |")
+    lines = ["# Crossings", "",
+             f"Runs on the schematic by `make crossings`, started {began}: "
+             f"`{' '.join(command_line(CROSSINGS, 'BENCH', 'CORNER'))}` for each bench and corner below, "
+             f"{WORKERS} at once.", "",
+             "| bench | corner | figures | problems | time |", "|---|---|---|---|---|"]
+    for (bench, corner), (figures, problems, seconds) in zip(jobs, results):
+        text = ", ".join(f"{name} {shown(values)}" for name, values in figures.items())
+        lines.append(f"| {bench} | {corner} | {text} | {'; '.join(problems) or 'none'} | {seconds:.0f} s |")
     Path(report).write_text("\n".join(lines) + "\n")
-    return all(not problems for _, problems in results)
+    return all(not problems for _, problems, _ in results)
+
+
+# OFFSET
+
+def offset_lines(figures):
+    """One line per figure of OFFSET_LIMITS, and whether each sigma is within its limit."""
+    lines, passed = [], True
+    for name, (title, limit) in OFFSET_LIMITS.items():
+        values = figures.get(name, [])
+        if len(values) != 3:
+            raise SweepError(f"{name}: {len(values)} values, not min, max and sigma")
+        low, high, sigma = values
+        within = sigma <= limit
+        passed &= within
+        lines.append(f"| {title} ({name}) | {low:.3f} | {high:.3f} | {sigma:.3f} | {limit} | "
+                     f"{'met' if within else 'missed'} |")
+    return lines, passed
 
 
 def offset200(report):
-    figures, problems = simulate("signoff/bitco.toml", "offset", "tt", "--samples", "200")
-    values = figures.get("vos_mv", [])
-    lines = ["# Offset, 200 samples", "", "Schematic run of the `offset` bench at tt by `make offset200`.", ""]
-    if len(values) == 3:
-        low, high, sigma = values
-        lines.append(f"Offset from {low:.3f} to {high:.3f} mV, sigma {sigma:.3f} mV of 200 samples (limit 3 mV).")
-    else:
-        problems.append("no sigma in the run's output")
+    began = stamp()
+    options = ("--samples", "200", "-j", str(WORKERS))
+    figures, problems, seconds = simulate(BITCO, "offset", "tt", *options, spread=True)
+    lines = ["# Offset, 200 samples", "",
+             f"Run on the schematic by `make offset200`, started {began}, {seconds / 60:.0f} min: "
+             f"`{' '.join(command_line(BITCO, 'offset', 'tt', *options))}`. "
+             "Fixed-seed mismatch, 200 samples at tt; the limits apply to sigma.", "",
+             "| figure | min (mV) | max (mV) | sigma (mV) | limit on sigma (mV) | status |", "|---|---|---|---|---|---|"]
+    try:
+        table, passed = offset_lines(figures)
+        lines += table
+    except SweepError as error:
+        problems.append(str(error))
+        passed = False
+    lines += ["", f"Problems: {'; '.join(problems) or 'none'}."]
+    Path(report).write_text("\n".join(lines) + "\n")
+    return passed and not problems
+
+
+# DC GAIN UNDER MISMATCH
+
+def read_figures(path):
+    """The `name = value` lines of one run's post.log, every line but blank ones being one."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SweepError(f"{path}: {error.strerror}")
+    figures = {}
+    for line in filter(None, map(str.strip, text.splitlines())):
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) in figures:
+            raise SweepError(f"{path}: unread line {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SweepError(f"{path}: unread line {line!r}")
+        if not math.isfinite(value):
+            raise SweepError(f"{path}: {line}")
+        figures[match.group(1)] = value
+    if not figures:
+        raise SweepError(f"{path}: no figures")
+    return figures
+
+
+def read_samples(runs, corner, count, names):
+    """Figures NAMES of samples 1 to COUNT. signoff sim runs sample N in RUNS/CORNER_sample_N, where
+    run.log is ngspice's log and post.log holds the figures the bench's post step printed."""
+    found = sorted(path.name for path in runs.glob(f"{corner}_sample_*"))
+    expected = sorted(f"{corner}_sample_{number}" for number in range(1, count + 1))
+    if found != expected:
+        raise SweepError(f"{runs}: {len(found)} sample folders, not samples 1 to {count}")
+    samples = {}
+    for number in range(1, count + 1):
+        figures = read_figures(runs / f"{corner}_sample_{number}" / "post.log")
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise SweepError(f"sample {number}: no {', '.join(missing)}")
+        samples[number] = {name: figures[name] for name in names}
+    return samples
+
+
+def smallest(samples, name):
+    """Number of the sample with the smallest figure NAME, the first of equals."""
+    return min(samples, key=lambda number: (samples[number][name], number))
+
+
+def dcgain_lines(samples, printed):
+    """Smallest gain and its sample's output common mode, checked against the min..max(sigma) of
+    the gain that signoff sim PRINTED, then a line for each sample."""
+    worst = smallest(samples, "gain_db")
+    low = samples[worst]
+    gains = [sample["gain_db"] for sample in samples.values()]
+    if len(printed) != 3 or not math.isclose(low["gain_db"], printed[0], rel_tol=1e-4) \
+            or not math.isclose(max(gains), printed[1], rel_tol=1e-4):
+        raise SweepError(f"the sample folders' gains {low['gain_db']:.5g} to {max(gains):.5g} dB are not "
+                         f"the {'..'.join(f'{v:.5g}' for v in printed[:2]) or 'missing'} dB that signoff sim printed")
+    lines = [f"Smallest gain {low['gain_db']:.2f} dB in sample {worst} (row dc_gain, at least 56 dB); its output "
+             f"common mode {low['vocm_plus_v']:.4f} V at +0.4 V and {low['vocm_minus_v']:.4f} V at -0.4 V "
+             f"differential output. Gain over the samples {low['gain_db']:.2f} to {max(gains):.2f} dB, "
+             f"sigma {printed[2]:.2f} dB.", "",
+             "| sample | gain_db | vocm_plus_v (V) | vocm_minus_v (V) |", "|---|---|---|---|"]
+    lines += [f"| {number} | {sample['gain_db']:.3f} | {sample['vocm_plus_v']:.4f} | {sample['vocm_minus_v']:.4f} |"
+              for number, sample in samples.items()]
+    return lines, low["gain_db"] >= 56
+
+
+def dcgain30(report):
+    began = stamp()
+    options = ("--samples", str(DCGAIN_SAMPLES), "-j", str(WORKERS))
+    figures, problems, seconds = simulate(BITCO, "dcgain", DCGAIN_CORNER, *options, spread=True)
+    lines = ["# DC gain under mismatch", "",
+             f"Run on the schematic by `make dcgain30`, started {began}, {seconds / 60:.0f} min: "
+             f"`{' '.join(command_line(BITCO, 'dcgain', DCGAIN_CORNER, *options))}`. "
+             f"Fixed-seed mismatch, {DCGAIN_SAMPLES} samples at {DCGAIN_CORNER}; each sample's figures are "
+             f"read from its post.log under {DCGAIN_RUNS}.", ""]
+    passed = False
+    try:
+        samples = read_samples(DCGAIN_RUNS, DCGAIN_CORNER, DCGAIN_SAMPLES, ("gain_db", "vocm_plus_v", "vocm_minus_v"))
+        table, passed = dcgain_lines(samples, figures.get("gain_db", []))
+        lines += table + [""]
+    except SweepError as error:
+        problems.append(str(error))
     lines.append(f"Problems: {'; '.join(problems) or 'none'}.")
     Path(report).write_text("\n".join(lines) + "\n")
-    return not problems and values[2] <= 3
+    return passed and not problems
 
 
 def main(argv):
-    sweeps = {"crossings": crossings, "offset200": offset200}
+    sweeps = {"crossings": crossings, "offset200": offset200, "dcgain30": dcgain30}
     if len(argv) != 3 or argv[1] not in sweeps:
-        print("usage: python3 -m measure.sweeps {crossings,offset200} REPORT", file=sys.stderr)
+        print(f"usage: python3 -m measure.sweeps {{{','.join(sweeps)}}} REPORT", file=sys.stderr)
         return 2
     Path(argv[2]).parent.mkdir(parents=True, exist_ok=True)
     passed = sweeps[argv[1]](argv[2])

@@ -401,6 +401,8 @@ def expected_cmloop(points=CM_LOOPS):
     result = {}
     for prefix, label, _ in CM_POINTS:
         gain = points[prefix]["gain"]
+        if prefix not in CM_RANGE:
+            result[f"vod{label}_v"] = pytest.approx(points[prefix]["vod"], abs=1e-9)
         result[f"dc_gain{label}_db"] = pytest.approx(20 * np.log10(abs(gain(FREQ[0]))), abs=1e-6)
         result[f"vocm{label}_v"] = pytest.approx(points[prefix]["vocm"], abs=1e-9)
         if prefix in CM_RANGE:
@@ -446,8 +448,23 @@ def test_cmloop_op_within_50_mv_passes(tmp_path, prefix, vod):
     assert cmloop(tmp_path)["pm_deg"] == pytest.approx(margin(CM_LOOPS["cm_p04"]["gain"]), abs=0.05)
 
 
-@pytest.mark.parametrize("prefix, vod", [("cm0", 0.06), ("cm_p04", 0.46), ("cm_p04", -0.4), ("cm_m04", -0.34),
-                                         ("cm_m08", 0.8)])
+@pytest.mark.parametrize("prefix, vod", [("cm_p08", 0.7261), ("cm_m08", -0.7302), ("cm_p08", 0.41), ("cm_m08", -0.4)])
+def test_cmloop_prints_what_a_point_beyond_the_range_reached(tmp_path, prefix, vod):
+    # ff_hot_low_supply reaches about 0.73 V of the 0.8 V asked for
+    points = {**CM_LOOPS, prefix: {**CM_LOOPS[prefix], "vod": vod}}
+    cmloop_tables(tmp_path, points)
+    result = cmloop(tmp_path)
+    assert result == {**expected_cmloop(points), "pm_deg": pytest.approx(margin(CM_LOOPS["cm_p04"]["gain"]), abs=0.05)}
+    label = {"cm_p08": "_plus08", "cm_m08": "_minus08"}[prefix]
+    assert result[f"vod{label}_v"] == pytest.approx(vod, abs=1e-9)
+    other = {"cm_p08": "_minus08", "cm_m08": "_plus08"}[prefix]
+    assert result[f"vod{other}_v"] == pytest.approx(-CM_LOOPS[prefix]["vod"], abs=1e-9)
+
+
+@pytest.mark.parametrize("prefix, vod", [("cm0", 0.06), ("cm_p04", 0.46), ("cm_p04", 0.34), ("cm_p04", -0.4),
+                                         ("cm_m04", -0.34), ("cm_m04", -0.46), ("cm_m08", 0.8), ("cm_m08", 0.73),
+                                         ("cm_p08", -0.73), ("cm_p08", 0.39), ("cm_m08", -0.39), ("cm_p08", 0.86),
+                                         ("cm_m08", -0.86), ("cm_p08", float("nan"))])
 def test_cmloop_op_off_target_fails(tmp_path, prefix, vod):
     cmloop_tables(tmp_path, {**CM_LOOPS, prefix: {**CM_LOOPS[prefix], "vod": vod}})
     with pytest.raises(MeasureError):

@@ -1,7 +1,12 @@
 import pytest
 
-from measure.sweeps import parse_run
+from measure.sweeps import (SweepError, dcgain_lines, offset_lines, parse_run, read_figures, read_samples,
+                            smallest)
 
+NAMES = ("gain_db", "vocm_plus_v", "vocm_minus_v")
+
+
+# SIGNOFF SIM OUTPUT
 
 def test_plain_figures():
     figures, problems = parse_run("pd tt temp=85: i_vdda_ua=0.0129, i_vddd_ua=3.12\nrow pd_current, met\n", "pd")
@@ -11,10 +16,28 @@ def test_plain_figures():
 
 def test_mismatch_spread_keeps_order():
     figures, problems = parse_run("offset tt mismatch: vos_mv=-3.44..4.01(sigma 1.93), vocm_error_mv=-103.6..78.4(sigma 56.2)\n",
-                                  "offset")
+                                  "offset", spread=True)
     assert problems == []
     assert figures["vos_mv"] == [-3.44, 4.01, 1.93]
     assert figures["vocm_error_mv"] == [-103.6, 78.4, 56.2]
+
+
+def test_nominal_and_mismatch_lines_kept_apart():
+    text = ("dcgain ff_hot: gain_db=60.673, vocm_plus_v=0.89814\n"
+            "dcgain ff_hot mismatch: gain_db=58.838..60.768(sigma 1.05), vocm_plus_v=0.87765..0.89456(sigma 0.00855)\n")
+    assert parse_run(text, "dcgain") == ({"gain_db": [60.673], "vocm_plus_v": [0.89814]}, [])
+    assert parse_run(text, "dcgain", spread=True) == ({"gain_db": [58.838, 60.768, 1.05],
+                                                       "vocm_plus_v": [0.87765, 0.89456, 0.00855]}, [])
+
+
+def test_missing_mismatch_line_is_a_problem():
+    assert parse_run("offset tt: vos_mv=0.1\n", "offset", spread=True) == ({}, ["no mismatch figures of offset"])
+
+
+def test_plain_value_on_mismatch_line_is_a_problem():
+    figures, problems = parse_run("offset tt mismatch: vos_mv=0.1, vocm_error_mv=-1..2(sigma 0.5)\n", "offset", spread=True)
+    assert problems == ["vos_mv=0.1"]
+    assert figures == {"vocm_error_mv": [-1.0, 2.0, 0.5]}
 
 
 def test_other_bench_is_ignored():
@@ -29,6 +52,136 @@ def test_garbled_value_is_a_problem():
     assert figures == {"i_vddd_ua": [1.0]}
 
 
+def test_post_failure_is_a_problem():
+    text = ("cmloop ff_hot_low_supply: the post of bench cmloop exited with 1: measure: cmloop: cm_p04: "
+            "differential output 0.3 V, not near 0.4 V; see post.log\n")
+    figures, problems = parse_run(text, "cmloop")
+    assert figures == {}
+    assert problems[0].startswith("the post of bench cmloop exited with 1")
+    assert problems[-1] == "no figures of cmloop"
+
+
 @pytest.mark.parametrize("text", ["", "garbage\n"])
 def test_missing_output_is_a_problem(text):
     assert parse_run(text, "pd")[1] == ["no figures of pd"]
+
+
+# OFFSET
+
+def test_offset_lines_of_known_spread():
+    lines, passed = offset_lines({"vos_mv": [-3.9, 4.2, 1.32], "vocm_error_mv": [-25.0, 21.5, 9.24]})
+    assert passed
+    assert lines == ["| input offset, row offset (vos_mv) | -3.900 | 4.200 | 1.320 | 3 | met |",
+                     "| output common-mode error, project row vocm_mismatch (vocm_error_mv) | -25.000 | 21.500 | "
+                     "9.240 | 15 | met |"]
+
+
+@pytest.mark.parametrize("figures", [{"vos_mv": [-1, 1, 3.01], "vocm_error_mv": [-1, 1, 9]},
+                                     {"vos_mv": [-1, 1, 1.5], "vocm_error_mv": [-1, 1, 15.2]}])
+def test_offset_sigma_over_limit_is_missed(figures):
+    lines, passed = offset_lines(figures)
+    assert not passed
+    assert sum(line.endswith("| missed |") for line in lines) == 1
+
+
+@pytest.mark.parametrize("figures", [{"vos_mv": [-1, 1, 1]}, {"vos_mv": [-1, 1], "vocm_error_mv": [-1, 1, 1]}, {}])
+def test_offset_missing_figures_fail(figures):
+    with pytest.raises(SweepError):
+        offset_lines(figures)
+
+
+# DC GAIN UNDER MISMATCH
+
+def write_sample(runs, number, text, corner="ff_hot"):
+    folder = runs / f"{corner}_sample_{number}"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+    (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
+
+
+def post_log(gain, plus, minus):
+    return f"gain_db = {gain}\nm1_vds_plus_mv = 166.961\nvocm_plus_v = {plus}\nvocm_minus_v = {minus}\n"
+
+
+def three_samples(runs, gains=(60.5, 58.25, 61.0)):
+    for number, gain in enumerate(gains, start=1):
+        write_sample(runs, number, post_log(gain, 0.89 - number / 100, 0.895 - number / 100))
+
+
+def test_samples_of_known_values(tmp_path):
+    three_samples(tmp_path)
+    samples = read_samples(tmp_path, "ff_hot", 3, NAMES)
+    assert samples == {1: {"gain_db": 60.5, "vocm_plus_v": 0.88, "vocm_minus_v": 0.885},
+                       2: {"gain_db": 58.25, "vocm_plus_v": 0.87, "vocm_minus_v": 0.875},
+                       3: {"gain_db": 61.0, "vocm_plus_v": 0.86, "vocm_minus_v": 0.865}}
+    assert smallest(samples, "gain_db") == 2
+
+
+@pytest.mark.parametrize("gains, worst", [((58.0, 59.0), 1), ((59.0, 58.0), 2), ((58.0, 58.0), 1)])
+def test_smallest_in_both_orders(gains, worst):
+    samples = {number: {"gain_db": gain} for number, gain in enumerate(gains, start=1)}
+    assert smallest(samples, "gain_db") == worst
+
+
+def test_dcgain_lines_name_the_worst_sample_and_its_common_mode(tmp_path):
+    three_samples(tmp_path)
+    lines, passed = dcgain_lines(read_samples(tmp_path, "ff_hot", 3, NAMES), [58.25, 61.0, 1.2])
+    assert passed
+    assert lines[0].startswith("Smallest gain 58.25 dB in sample 2 ")
+    assert "0.8700 V at +0.4 V and 0.8750 V at -0.4 V" in lines[0]
+    assert "58.25 to 61.00 dB, sigma 1.20 dB" in lines[0]
+    assert lines[4:] == ["| 1 | 60.500 | 0.8800 | 0.8850 |", "| 2 | 58.250 | 0.8700 | 0.8750 |",
+                         "| 3 | 61.000 | 0.8600 | 0.8650 |"]
+
+
+def test_dcgain_under_the_row_is_not_passed(tmp_path):
+    three_samples(tmp_path, (60.5, 55.9, 61.0))
+    lines, passed = dcgain_lines(read_samples(tmp_path, "ff_hot", 3, NAMES), [55.9, 61.0, 2.0])
+    assert not passed
+    assert lines[0].startswith("Smallest gain 55.90 dB in sample 2 ")
+
+
+@pytest.mark.parametrize("printed", [[60.5, 61.0, 1.2], [58.25, 60.5, 1.2], [58.25, 61.0], []])
+def test_dcgain_folders_unlike_the_printed_spread_fail(tmp_path, printed):
+    three_samples(tmp_path)
+    with pytest.raises(SweepError):
+        dcgain_lines(read_samples(tmp_path, "ff_hot", 3, NAMES), printed)
+
+
+def test_missing_sample_folders_fail(tmp_path):
+    with pytest.raises(SweepError):
+        read_samples(tmp_path, "ff_hot", 3, NAMES)
+    write_sample(tmp_path, 1, post_log(60, 0.9, 0.9))
+    write_sample(tmp_path, 3, post_log(60, 0.9, 0.9))
+    with pytest.raises(SweepError):
+        read_samples(tmp_path, "ff_hot", 3, NAMES)
+
+
+def test_extra_sample_folder_fails(tmp_path):
+    three_samples(tmp_path)
+    write_sample(tmp_path, 4, post_log(60, 0.9, 0.9))
+    with pytest.raises(SweepError):
+        read_samples(tmp_path, "ff_hot", 3, NAMES)
+
+
+def test_missing_post_log_fails(tmp_path):
+    three_samples(tmp_path)
+    (tmp_path / "ff_hot_sample_2" / "post.log").unlink()
+    with pytest.raises(SweepError):
+        read_samples(tmp_path, "ff_hot", 3, NAMES)
+
+
+@pytest.mark.parametrize("text", ["", "gain_db = 60\nvocm_plus_v = 0.9\n",
+                                  "measure: dcgain: the output does not rise steadily with the input\n",
+                                  post_log("60.1x", 0.9, 0.9), post_log("nan", 0.9, 0.9), post_log(60, 0.9, "inf"),
+                                  post_log(60, 0.9, 0.9) + "gain_db = 70\n", post_log(60, 0.9, 0.9) + "Traceback\n"])
+def test_garbled_or_short_post_log_fails(tmp_path, text):
+    three_samples(tmp_path)
+    (tmp_path / "ff_hot_sample_3" / "post.log").write_text(text)
+    with pytest.raises(SweepError):
+        read_samples(tmp_path, "ff_hot", 3, NAMES)
+
+
+def test_read_figures_of_known_log(tmp_path):
+    (tmp_path / "post.log").write_text("gain_db = 60.768\nvocm_plus_v = 0.894558\n\n")
+    assert read_figures(tmp_path / "post.log") == {"gain_db": 60.768, "vocm_plus_v": 0.894558}

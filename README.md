@@ -98,7 +98,8 @@ Two commands cover normal use:
 
 `make` builds the netlists and the controller, `make logic` runs the controller's Icarus benches,
 `make signoff` runs the whole sign-off, and `make plots` redraws the figures in doc/img. Longer sweeps
-are `make crossings` and `make offset200`; they write their results, failures included, to doc/runs/.
+are `make crossings`, `make offset200` and `make dcgain30`; they write their results, failures included,
+to doc/runs/.
 `.ci/run` installs what it needs, builds everything, runs `make test` and `signoff run` on each
 configuration in signoff/, and prints signoff/pending.
 
