@@ -25,7 +25,7 @@ First round
      - binding row
      - Pair W L of at least 36 um2, pfet_01v8 load sources of at least 50 um2 each, CMFB steering a
        small share of the load.
-     - ``offset`` row, 30 fixed-seed samples at each corner; ``make offset200`` for 200 samples.
+     - ``offset`` row, 30 fixed-seed samples at tt; ``make offset200`` for 200 samples.
    * - R2
      - The adaptive bias holds the pair at V_DSAT + 50 mV, where g_m r_o is about 22; with L = 0.5
        throughout the smallest slope over 0.8 Vpp is 49.6 dB.
