@@ -10,8 +10,15 @@ and report the result on a serial port.
 The input pair is nfet_01v8_lvt with NMOS cascodes and a PMOS cascode load. An adaptive cascode bias
 sets the NMOS cascode gate from a diode-connected device (M10) that stands on the pair's common source,
 so that V_GS10 = V_GS3 + V_DSAT1 + 50 mV and the pair stays saturated as its common source moves with
-supply and corner. Continuous-time CMFB with native nfet_03v3_nvt pairs steers a small share of the
-load, whose fixed share comes from a replica in the bias generator.
+supply and corner. The load is split into a fixed share, set from a replica of the stack in the bias
+generator, and a share steered by the continuous-time CMFB. Two native nfet_05v0_nvt pairs compare
+each output with vcm. Their output and vcm halves fold under matched sources, and the vcm fold is
+mirrored into the output fold, so that the errors of the sense tails and of the replica cancel. The
+difference drives the steered share with a current gain of 4.5. A one-shot in the bias generator
+charges the bias nodes hard for 26 to 42 ns after power-down is released, with no static current.
+
+The core (`ota`) is drawn by one Magic script and simulated as Magic extracts it, with capacitance
+only. The bias generator, the capacitor network and the latch are simulated as schematics.
 
 ## Block diagram
 
@@ -32,11 +39,12 @@ load, whose fixed share comes from a replica in the bias generator.
 
 | block | view | file |
 |---|---|---|
-| `ota` | xschem leaf: pair, cascodes, M10 and its feed, load, tail, CMFB, output clamps | cells/ota.sch |
+| `ota` | xschem leaf: pair, cascodes, M10 and its feed, load, tail, CMFB, power-down clamps | cells/ota.sch |
+| `ota` layout | Magic script: common-centroid pair with dummies and guard ring, every wire drawn | layout/ota.tcl |
 | `bias` | xschem leaf: switched reference, mirrors, load replica, cascode gate, clamps | cells/bias.sch |
 | `scnet` | xschem leaf: Cin and Cf (sky130_fd_pr__cap_mim_m3_1, 1 pF a side), input select, Cf reset | cells/scnet.sch |
 | `latch` | xschem leaf: StrongARM with SR latch on vddd, clock gated by cmp_en | cells/latch.sch |
-| `bitco_amp`, `bitco` | SPICE tops with estimated wire loads | spice/ |
+| `bitco_amp`, `bitco` | SPICE tops, with estimated wire loads where nothing is drawn | spice/ |
 | `bitco_ctrl` | SystemVerilog controller, run in ngspice through d_cosim with Icarus | rtl/bitco_ctrl.sv |
 
 The four schematics are typed out by the scripts in cells/gen/ (`make schematics`), which hold each
@@ -74,10 +82,14 @@ Figures from `signoff run signoff/bitco.toml` in `.ci/run` on a clean clone of c
 | mission_sample | at most 1 | % | 0.112 | 0.138 | 0.158 | met where run |
 <!-- end of results -->
 
-The sign-off runs the offset row's 30 samples at tt only. Runs of the same bench with
-`signoff sim signoff/bitco.toml offset --corner ss_cold` and `--corner ff_hot` gave 1.84 and 2.01 mV
-sigma (schematic, 2026-12-25). Rows that are not built or not met are listed in signoff/pending with
-their reasons, the ugf miss at ff_hot among them.
+Rows under `ota` are the core alone (signoff/ota.toml, kind analog); the others are the whole IP
+(signoff/bitco.toml). The netlist column is the one signoff names for the run. The sign-off runs
+the mismatch rows (offset, vocm_mismatch) with 30 samples at tt only. Longer records, run on the
+schematic, are in doc/runs/: the crossings of the specification's ranges, 200 offset samples, and the
+DC gain of 30 mismatch samples at ff_hot. Rows that are not built yet are listed in signoff/pending
+with their reasons.
+
+![The drawn core](doc/img/layout.png)
 
 ![Two self-tests and a mission wake-up at tt](doc/img/selftest.png)
 
@@ -96,7 +108,8 @@ Two commands cover normal use:
 | `make selftest` | the main job: the whole circuit with its controller at typical, two self-tests and a mission wake-up; prints the count, the pass bit and the error at 100 ns (`system tt: pass=..., count=..., error_pct=...`) |
 | `make test` | the project's tests (measurement code, schematic generators, controller in co-simulation) |
 
-`make` builds the netlists and the controller, `make logic` runs the controller's Icarus benches,
+`make` builds the netlists, the drawn core (build/layout/) and the controller, `make layout-png`
+redraws the picture of the core, `make logic` runs the controller's Icarus benches,
 `make signoff` runs the whole sign-off, and `make plots` redraws the figures in doc/img. Longer sweeps
 are `make crossings`, `make offset200` and `make dcgain30`; they write their results, failures included,
 to doc/runs/.
@@ -135,3 +148,4 @@ high for 25 clocks; sel may move one clock after rst_cf falls.
 
 - doc/design_review.rst: the faults found in the plan and what covers each.
 - doc/failures/: one note for each design failure found so far, with its cause and fix.
+- doc/runs/: the records of the longer sweeps, with their commands and dates.
