@@ -53,7 +53,7 @@ SECTIONS = [
         "two tail units: three units of current on four times their area, for the output common mode.",
     ], [
         ("MLR", "nfet_01v8_lvt", 20, 0.75, 2, 1, ("vbp_load", "vcm", "nl", "vss"), (10750, 400),
-         "pair copy at M1 density"),
+         "pair replica at vcm, 1.5 times the density of the widened pair; at its density (32/0.75) the CM sigma moved 0.03 mV"),
         ("ML1", "nfet_01v8", 3.2, 0.5, 1, 6, ("nl", "vbn_tail", "nm", "vss"), (10750, 700),
          "upper tail units of six strings"),
         ("ML2", "nfet_01v8", 3.2, 0.5, 1, 6, ("nm", "vbn_tail", "vss", "vss"), (10750, 1000),
