@@ -97,31 +97,6 @@ def test_margins_of_known_tanh(tmp_path):
     assert result == expected
 
 
-def test_margins_catches_factor_of_two(tmp_path):
-    margins_table(tmp_path, gain=2000.0, swing_plus=0.8, swing_minus=0.8)
-    assert margins(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(2000, 0.8), abs=0.02)
-
-
-@pytest.mark.parametrize("swings", [(0.8, 1.2), (1.2, 0.8)], ids=["worst_plus", "worst_minus"])
-def test_margins_takes_smallest_slope(tmp_path, swings):
-    margins_table(tmp_path, swing_plus=swings[0], swing_minus=swings[1])
-    # 0.75 of the gain at the edge of the 0.8 V swing, 0.89 at the edge of the 1.2 V swing
-    assert margins(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(1000, 0.8), abs=0.02)
-
-
-def test_margins_with_swapped_outputs_fails(tmp_path):
-    path = margins_table(tmp_path)
-    rewrite(path, lambda table: {**table, "v(outp)": table["v(outn)"], "v(outn)": table["v(outp)"]})
-    with pytest.raises(MeasureError):
-        margins(tmp_path)
-
-
-def test_margins_short_sweep_fails(tmp_path):
-    margins_table(tmp_path, swing_plus=1.0, swing_minus=0.35)
-    with pytest.raises(MeasureError):
-        margins(tmp_path)
-
-
 def test_margins_bad_tables_fail(tmp_path):
     with pytest.raises(MeasureError):
         margins(tmp_path)
@@ -178,24 +153,6 @@ def test_dcgain_of_known_tanh(tmp_path):
         assert result[f"m7_vds_{label}_mv"] == pytest.approx(1e3 * (sn - outn), abs=1e-3)
 
 
-def test_dcgain_catches_factor_of_two(tmp_path):
-    dcgain_table(tmp_path, gain=2000.0, swing_plus=0.8, swing_minus=0.8)
-    assert dcgain(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(2000, 0.8), abs=0.02)
-
-
-@pytest.mark.parametrize("swings", [(0.8, 1.2), (1.2, 0.8)], ids=["worst_plus", "worst_minus"])
-def test_dcgain_takes_smallest_slope(tmp_path, swings):
-    dcgain_table(tmp_path, swing_plus=swings[0], swing_minus=swings[1])
-    assert dcgain(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(1000, 0.8), abs=0.02)
-
-
-def test_dcgain_with_swapped_outputs_fails(tmp_path):
-    path, _, _ = dcgain_table(tmp_path)
-    rewrite(path, lambda table: {**table, "v(outp)": table["v(outn)"], "v(outn)": table["v(outp)"]})
-    with pytest.raises(MeasureError):
-        dcgain(tmp_path)
-
-
 def test_dcgain_bad_tables_fail(tmp_path):
     with pytest.raises(MeasureError):
         dcgain(tmp_path)
@@ -221,25 +178,7 @@ def test_otagain_of_known_tanh(tmp_path):
                                  "vocm_v": pytest.approx(0.912, abs=1e-6)}
 
 
-def test_otagain_catches_factor_of_two(tmp_path):
-    otagain_table(tmp_path, gain=2000.0, swing_plus=0.8, swing_minus=0.8)
-    assert otagain(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(2000, 0.8), abs=0.02)
-
-
-@pytest.mark.parametrize("swings", [(0.8, 1.2), (1.2, 0.8)], ids=["worst_plus", "worst_minus"])
-def test_otagain_takes_smallest_slope(tmp_path, swings):
-    otagain_table(tmp_path, swing_plus=swings[0], swing_minus=swings[1])
-    assert otagain(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(1000, 0.8), abs=0.02)
-
-
 def test_otagain_bad_tables_fail(tmp_path):
-    with pytest.raises(MeasureError):
-        otagain(tmp_path)
-    path = otagain_table(tmp_path)
-    rewrite(path, lambda table: {**table, "v(outp)": table["v(outn)"], "v(outn)": table["v(outp)"]})
-    with pytest.raises(MeasureError):
-        otagain(tmp_path)
-    otagain_table(tmp_path, swing_plus=1.0, swing_minus=0.35)
     with pytest.raises(MeasureError):
         otagain(tmp_path)
     drop_column(otagain_table(tmp_path), "v(ginp)")
@@ -248,6 +187,46 @@ def test_otagain_bad_tables_fail(tmp_path):
     garble(otagain_table(tmp_path), 4000)
     with pytest.raises(MeasureError):
         otagain(tmp_path)
+
+
+# GAIN OF EVERY DC TRANSFER BENCH
+
+TRANSFERS = {"margins": (lambda folder, **shape: margins_table(folder, **shape), margins),
+             "dcgain": (lambda folder, **shape: dcgain_table(folder, **shape)[0], dcgain),
+             "otagain": (lambda folder, **shape: otagain_table(folder, **shape), otagain)}
+
+
+@pytest.mark.parametrize("bench", TRANSFERS)
+def test_gain_catches_factor_of_two(tmp_path, bench):
+    write, read = TRANSFERS[bench]
+    write(tmp_path, gain=2000.0, swing_plus=0.8, swing_minus=0.8)
+    assert read(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(2000, 0.8), abs=0.02)
+
+
+@pytest.mark.parametrize("swings", [(0.8, 1.2), (1.2, 0.8)], ids=["worst_plus", "worst_minus"])
+@pytest.mark.parametrize("bench", TRANSFERS)
+def test_gain_takes_smallest_slope(tmp_path, bench, swings):
+    write, read = TRANSFERS[bench]
+    write(tmp_path, swing_plus=swings[0], swing_minus=swings[1])
+    # 0.75 of the gain at the edge of the 0.8 V swing, 0.89 at the edge of the 1.2 V swing
+    assert read(tmp_path)["gain_db"] == pytest.approx(smallest_slope_db(1000, 0.8), abs=0.02)
+
+
+@pytest.mark.parametrize("bench", TRANSFERS)
+def test_gain_with_swapped_outputs_fails(tmp_path, bench):
+    write, read = TRANSFERS[bench]
+    path = write(tmp_path)
+    rewrite(path, lambda table: {**table, "v(outp)": table["v(outn)"], "v(outn)": table["v(outp)"]})
+    with pytest.raises(MeasureError):
+        read(tmp_path)
+
+
+@pytest.mark.parametrize("bench", TRANSFERS)
+def test_gain_short_sweep_fails(tmp_path, bench):
+    write, read = TRANSFERS[bench]
+    write(tmp_path, swing_plus=1.0, swing_minus=0.35)
+    with pytest.raises(MeasureError):
+        read(tmp_path)
 
 
 # LOOP GAIN
