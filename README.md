@@ -117,7 +117,7 @@ to doc/runs/.
 configuration in signoff/, and prints signoff/pending.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice with its
-Icarus co-simulation library, xschem, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Python
+Icarus co-simulation library, xschem, Magic, Netgen, KLayout, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Python
 packages are in requirements.txt.
 
 `signoff run signoff/bitco.toml` ends with one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
