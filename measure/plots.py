@@ -20,6 +20,14 @@ def run_folder(bench, corner="tt"):
     return folder
 
 
+def netlist(bench, corner="tt"):
+    """What the run simulated for the core, read from the cells that signoff wrote beside it."""
+    cells = run_folder(bench, corner) / "cells.spice"
+    if not cells.is_file():
+        raise MeasureError(f"{cells}: no such file")
+    return "core extracted, other blocks schematic" if "* ota, extracted by Magic" in cells.read_text() else "schematic"
+
+
 def finish(figure, path, note):
     figure.text(0.01, 0.01, note, fontsize=7, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -42,7 +50,7 @@ def selftest(target):
     bottom.legend(loc="upper right", fontsize=7)
     bottom.set_xlabel("ns")
     top.set_title("Two self-tests and a mission wake-up, tt")
-    finish(figure, target / "selftest.png", "signoff sim signoff/bitco.toml system --corner tt, schematic")
+    finish(figure, target / "selftest.png", f"signoff sim signoff/bitco.toml system --corner tt, {netlist('system')}")
 
 
 # SETTLING
@@ -60,7 +68,7 @@ def settling(target):
     axis.set_xlabel("ns after the step")
     axis.set_ylabel("error, % of 0.4 V")
     axis.set_title("Settling of the 0.4 V differential step, tt")
-    finish(figure, target / "settling.png", "signoff sim signoff/bitco.toml settle --corner tt, schematic")
+    finish(figure, target / "settling.png", f"signoff sim signoff/bitco.toml settle --corner tt, {netlist('settle')}")
 
 
 # LOOP GAIN
@@ -74,7 +82,7 @@ def loop(target):
     phase.set_ylabel("deg")
     phase.set_xlabel("Hz")
     magnitude.set_title("Differential loop gain at a feedback factor near 0.5, tt")
-    finish(figure, target / "loop.png", "signoff sim signoff/bitco.toml loop --corner tt, schematic")
+    finish(figure, target / "loop.png", f"signoff sim signoff/bitco.toml loop --corner tt, {netlist('loop')}")
 
 
 PLOTS = {"selftest": selftest, "settling": settling, "loop": loop}

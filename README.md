@@ -97,7 +97,7 @@ with their reasons.
 
 ![Differential loop gain at beta 0.5, tt](doc/img/loop.png)
 
-The plots come from `signoff sim signoff/bitco.toml BENCH --corner tt` on the schematic (`make plots`).
+The plots come from `signoff sim signoff/bitco.toml BENCH --corner tt` with the core as Magic extracts it and the other blocks as schematics (`make plots`, 2026-12-25).
 
 ## Running
 
