@@ -21,6 +21,20 @@ def rows(name, folder=Path("signoff")):
     return found
 
 
+EXTRACTED = "* ota, extracted by Magic"
+
+
+def simulated(run, bench):
+    """What the runs of a bench simulated for the core, from the cells that signoff wrote beside
+    each run: 'core extracted' or 'schematic', and None where the bench has no runs."""
+    kinds = set()
+    for cells in sorted((Path(run) / "spec" / bench).glob("*/cells.spice")):
+        kinds.add("core extracted" if EXTRACTED in cells.read_text() else "schematic")
+    if len(kinds) > 1:
+        raise MeasureError(f"{run}: the runs of {bench} simulated different netlists")
+    return kinds.pop() if kinds else None
+
+
 def read_values(paths):
     """Values of each row at each corner, over every 'at' variant of that corner, and the netlists
     that the run names for the row."""
@@ -64,7 +78,9 @@ def number(value):
 HEADER = ["| row | limit | unit | tt | ss_cold | ff_hot | netlist | status |", "|---|---|---|---|---|---|---|---|"]
 
 
-def table(spec_rows, values, label=""):
+def table(spec_rows, values, label="", run=None):
+    """Rows of the README table. With a run folder, the netlist of each row is read from its
+    bench's runs, since the netlist column of values.csv names the schematic for a drawn cell too."""
     lines = []
     for row in spec_rows:
         limit = f"at least {number(row['min'])}" if "min" in row else f"at most {number(row['max'])}"
@@ -87,6 +103,8 @@ def table(spec_rows, values, label=""):
         if row.get("stretch") and found["corners"]:
             status += " (stretch)"
         netlist = ", ".join(sorted(found["netlists"])) or "none"
+        if run is not None and found["corners"]:
+            netlist = simulated(run, row["figure"].split(".")[0]) or netlist
         lines.append(f"| {label}{row['name']} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {netlist} | {status} |")
     return "\n".join(lines)
@@ -103,14 +121,14 @@ def insert(readme, text):
 
 def main(argv):
     if len(argv) < 4 or any("=" not in item for item in argv[3:]):
-        print("usage: python3 -m measure.table README RUN_NAME CONFIG=VALUES_CSV...", file=sys.stderr)
+        print("usage: python3 -m measure.table README RUN_NAME CONFIG=RUN_FOLDER...", file=sys.stderr)
         return 2
     try:
         lines = list(HEADER)
         for item in argv[3:]:
-            name, path = item.split("=", 1)
+            name, run = item.split("=", 1)
             label = "" if name == MAIN else f"{name} "
-            lines.append(table(rows(name), read_values([path]), label))
+            lines.append(table(rows(name), read_values([Path(run) / "spec" / "values.csv"]), label, Path(run)))
         insert(Path(argv[1]), f"Figures from {argv[2]}.\n\n" + "\n".join(lines))
     except MeasureError as error:
         print(f"table: {error}", file=sys.stderr)

@@ -1,6 +1,6 @@
 import pytest
 
-from measure.table import BEGIN, END, insert, read_values, table
+from measure.table import BEGIN, END, insert, read_values, simulated, table
 from measure.waves import MeasureError
 
 GAIN = {"name": "dc_gain", "min": 56, "unit": "dB"}
@@ -61,6 +61,39 @@ def test_stretch_row_is_marked(tmp_path):
     path = write_values(tmp_path, ["ugf,ff_hot,75.4,MHz,schematic"])
     text = table([{"name": "ugf", "min": 80, "unit": "MHz", "stretch": True}], read_values([path]))
     assert line_of(text, "ugf").endswith("| missed at ff_hot (stretch) |")
+
+
+# NETLIST OF THE RUNS
+
+def write_runs(tmp_path, bench, headers):
+    for corner, header in headers.items():
+        folder = tmp_path / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{header}\n.subckt ota vdda vss\n.ends\n")
+
+
+def test_runs_with_extracted_core_override_the_column(tmp_path):
+    write_runs(tmp_path, "dcgain", {"tt": "* ota, extracted by Magic", "ff_hot": "* ota, extracted by Magic"})
+    path = write_values(tmp_path, ["dc_gain,tt,64.18,dB,schematic"])
+    row = {**GAIN, "figure": "dcgain.gain_db"}
+    assert "| core extracted | met where run |" in line_of(table([row], read_values([path]), run=tmp_path), "dc_gain")
+
+
+def test_runs_with_schematic_core_are_schematic(tmp_path):
+    write_runs(tmp_path, "dcgain", {"tt": "* ota, schematic"})
+    assert simulated(tmp_path, "dcgain") == "schematic"
+
+
+def test_runs_that_disagree_fail(tmp_path):
+    write_runs(tmp_path, "dcgain", {"tt": "* ota, extracted by Magic", "ff_hot": "* ota, schematic"})
+    with pytest.raises(MeasureError):
+        simulated(tmp_path, "dcgain")
+
+
+def test_bench_without_runs_keeps_the_column(tmp_path):
+    path = write_values(tmp_path, ["dc_gain,tt,64.18,dB,layout"])
+    row = {**GAIN, "figure": "dcgain.gain_db"}
+    assert "| layout |" in line_of(table([row], read_values([path]), run=tmp_path), "dc_gain")
 
 
 # BAD INPUT

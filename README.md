@@ -53,37 +53,41 @@ device's size and the reason for it. Sizes come from the kit probes of `python3 
 ## Results
 
 <!-- results: typed out by python3 -m measure.table from a run's values.csv -->
-Figures from `signoff run signoff/bitco.toml` in `.ci/run` on a clean clone of commit 6b69f31 (2026-12-25), on the schematic (the core is not drawn yet).
+Figures from `.ci/run` on a clean clone of commit 8a41170 (2026-12-25).
 
-| row | limit | unit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| dc_gain | at least 56 | dB | 64.2 | 64.3 | 60.9 | met where run |
-| phase_margin | at least 60 | deg | 87 | 93.7 | 86.6 | met where run |
-| settling | at most 100 | ns | 32.9 | 30.5 | 35.2 | met where run |
-| wakeup | at most 300 | ns | 202 | 257 | 143 | met where run |
-| pd_current | at most 1 | uA | 0.0129 | 0.00193 | 0.106 | met where run |
-| offset | at most 3 | mV | 1.93 | not run | not run | met where run |
-| supply_current | at most 560 | uA | 289 | not run | not run | met where run |
-| function_typical | at most 0.1 | % | 6.54e-05 | not run | not run | met where run |
-| function | at most 0.1 | % | 6.54e-05 | 0.000131 | 3.17e-05 | met where run |
-| selftest | at least 1 |  | 1 | 1 | 1 | met where run |
-| cm_phase_margin | at least 60 | deg | 109 | 113 | 107 | met where run |
-| startup | at most 10 | mV | 1.83 | 4.67 | 4.25 | met where run |
-| model_settling | at most 15 | % | not run | not run | not run | not built |
-| model_wakeups | at most 0 |  | not run | not run | not run | not built |
-| logic_bench | at most 0 |  | not run | not run | not run | not built |
-| logic_reset | at most 0 |  | not run | not run | not run | not built |
-| flow_setup | at least 0 | ns | not run | not run | not run | not built |
-| flow_hold | at least 0 | ns | not run | not run | not run | not built |
-| flow_violations | at most 0 |  | not run | not run | not run | not built |
-| ugf | at least 80 | MHz | 81.5 | 91.5 | 75.4 | missed at ff_hot (stretch) |
-| selftest_timing | at most 1 | clock periods | 0.4 | 0.356 | 0.409 | met where run (stretch) |
-| pd_total | at most 1 | uA | 0.00885 | 0.00446 | 0.114 | met where run |
-| mission_sample | at most 1 | % | 0.112 | 0.138 | 0.158 | met where run |
+| row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|---|
+| dc_gain | at least 56 | dB | 65.8 | 66.1 | 60.8 | core extracted | met where run |
+| phase_margin | at least 60 | deg | 86.1 | 92.3 | 85.8 | core extracted | met where run |
+| settling | at most 100 | ns | 31.8 | 29.6 | 34.3 | core extracted | met where run |
+| wakeup | at most 300 | ns | 93.6 | 64.1 | 100 | core extracted | met where run |
+| pd_current | at most 1 | uA | 0.0196 | 0.00311 | 0.159 | core extracted | met where run |
+| offset | at most 3 | mV | 1.2 | not run | not run | core extracted | met where run |
+| supply_current | at most 560 | uA | 280 | not run | not run | core extracted | met where run |
+| function_typical | at most 0.1 | % | 1.2e-05 | not run | not run | core extracted | met where run |
+| function | at most 0.1 | % | 1.2e-05 | 8.84e-06 | 1.53e-05 | core extracted | met where run |
+| selftest | at least 1 |  | 1 | 1 | 1 | core extracted | met where run |
+| cm_phase_margin | at least 60 | deg | 64 | 66.3 | 62.2 | core extracted | met where run |
+| startup | at most 10 | mV | 2.19 | 1.11 | 3.32 | core extracted | met where run |
+| model_settling | at most 15 | % | not run | not run | not run | none | not built |
+| model_wakeups | at most 0 |  | not run | not run | not run | none | not built |
+| logic_bench | at most 0 |  | not run | not run | not run | none | not built |
+| logic_reset | at most 0 |  | not run | not run | not run | none | not built |
+| flow_setup | at least 0 | ns | not run | not run | not run | none | not built |
+| flow_hold | at least 0 | ns | not run | not run | not run | none | not built |
+| flow_violations | at most 0 |  | not run | not run | not run | none | not built |
+| ugf | at least 80 | MHz | 92.3 | 103 | 85.2 | core extracted | met where run (stretch) |
+| selftest_timing | at most 1 | clock periods | 0.401 | 0.357 | 0.409 | core extracted | met where run (stretch) |
+| pd_total | at most 1 | uA | 0.0155 | 0.00563 | 0.167 | core extracted | met where run |
+| mission_sample | at most 1 | % | 0.112 | 0.132 | 0.166 | core extracted | met where run |
+| vocm_mismatch | at most 15 | mV | 10.2 | not run | not run | core extracted | met where run |
+| ota dc_gain | at least 56 | dB | 65.8 | 66.1 | 60.5 | core extracted | met where run |
 <!-- end of results -->
 
 Rows under `ota` are the core alone (signoff/ota.toml, kind analog); the others are the whole IP
-(signoff/bitco.toml). The netlist column is the one signoff names for the run. The sign-off runs
+(signoff/bitco.toml). The netlist column says what each bench's runs simulated, read from the cells
+that signoff wrote beside them: "core extracted" is the core as Magic extracts it, with capacitance
+only, and the bias generator, the capacitor network and the latch as schematics. The sign-off runs
 the mismatch rows (offset, vocm_mismatch) with 30 samples at tt only. Longer records, run on the
 schematic, are in doc/runs/: the crossings of the specification's ranges, 200 offset samples, and the
 DC gain of 30 mismatch samples at ff_hot. Rows that are not built yet are listed in signoff/pending
