@@ -7,6 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
+from measure.table import rows
+
 BITCO = "signoff/bitco.toml"
 CROSSINGS = "sweeps/crossings.toml"
 CROSSING_CORNERS = ["ss_cold", "ff_hot_low_supply", "ff_hot_passives_high", "ss_cold_passives_low",
@@ -16,8 +18,10 @@ WORKERS = 3
 RUN_LINE = re.compile(r"^(\w+) ([^:]+): (.*)$")
 SPREAD = re.compile(r"^(\S+?)\.\.(\S+)\(sigma (\S+)\)$")  # min..max(sigma s) of a mismatch run
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-OFFSET_LIMITS = {"vos_mv": ("input offset, row offset", 3),
-                 "vocm_error_mv": ("output common-mode error, project row vocm_mismatch", 15)}
+# Figure of the offset bench: its title and the row of signoff/bitco.toml that holds it
+OFFSET_ROWS = {"vos_mv": ("input offset", "offset"), "vocm_error_mv": ("output common-mode error", "vocm_mismatch")}
+# Device probes need the schematic; every other bench runs on the extracted core, as in sign-off
+SCHEMATIC_BENCHES = ("margins",)
 DCGAIN_SAMPLES = 30
 DCGAIN_CORNER = "ff_hot"
 DCGAIN_RUNS = Path("build/signoff/bitco.sim.dcgain/spec/dcgain")
@@ -25,6 +29,14 @@ DCGAIN_RUNS = Path("build/signoff/bitco.sim.dcgain/spec/dcgain")
 
 class SweepError(Exception):
     pass
+
+
+def limit(row_name):
+    """Bound of a row of signoff/bitco.toml and its locked limits, as ('min' or 'max', value)."""
+    for row in rows("bitco"):
+        if row["name"] == row_name:
+            return ("min", row["min"]) if "min" in row else ("max", row["max"])
+    raise SweepError(f"no row {row_name} in signoff/bitco.toml")
 
 
 # SIGNOFF SIM OUTPUT
@@ -54,15 +66,15 @@ def parse_run(stdout, bench, spread=False):
     return figures, problems
 
 
-def command_line(config, bench, corner, *options):
-    return ["signoff", "sim", config, bench, "--corner", corner, "--schematic", *options]
+def command_line(config, bench, corner, *options, schematic=True):
+    return ["signoff", "sim", config, bench, "--corner", corner, *(["--schematic"] if schematic else []), *options]
 
 
-def simulate(config, bench, corner, *options, spread=False):
-    """Figures printed by one signoff sim run on the schematic, the reasons it gave none, and its
-    wall time in seconds."""
+def simulate(config, bench, corner, *options, spread=False, schematic=True):
+    """Figures printed by one signoff sim run, the reasons it gave none, and its wall time in seconds."""
     start = time.monotonic()
-    run = subprocess.run(command_line(config, bench, corner, *options), capture_output=True, text=True)
+    run = subprocess.run(command_line(config, bench, corner, *options, schematic=schematic), capture_output=True,
+                         text=True)
     figures, problems = parse_run(run.stdout, bench, spread)
     if run.returncode != 0:
         problems.append(f"exit {run.returncode}: {' '.join(run.stderr.split()[-40:]) or 'no message'}")
@@ -86,7 +98,7 @@ def shown(values):
 
 def bench_at_crossings(bench):
     # one bench's runs share a folder, so its corners go one after another
-    return [simulate(CROSSINGS, bench, corner) for corner in CROSSING_CORNERS]
+    return [simulate(CROSSINGS, bench, corner, schematic=bench in SCHEMATIC_BENCHES) for corner in CROSSING_CORNERS]
 
 
 def crossings(report):
@@ -95,9 +107,11 @@ def crossings(report):
     with ThreadPoolExecutor(WORKERS) as pool:
         results = [result for per_bench in pool.map(bench_at_crossings, CROSSING_BENCHES) for result in per_bench]
     lines = ["# Crossings", "",
-             f"Runs on the schematic by `make crossings`, started {began}: "
-             f"`{' '.join(command_line(CROSSINGS, 'BENCH', 'CORNER'))}` for each bench and corner below, "
-             f"{WORKERS} at once.", "",
+             f"Runs by `make crossings`, started {began}: "
+             f"`{' '.join(command_line(CROSSINGS, 'BENCH', 'CORNER', schematic=False))}` for each bench and corner "
+             f"below, {WORKERS} at once. The core is simulated as Magic extracts it, with capacitance only, and the "
+             f"other blocks as schematics; {', '.join(SCHEMATIC_BENCHES)} probes devices and runs on the schematic "
+             f"(`--schematic`).", "",
              "| bench | corner | figures | problems | time |", "|---|---|---|---|---|"]
     for (bench, corner), (figures, problems, seconds) in zip(jobs, results):
         text = ", ".join(f"{name} {shown(values)}" for name, values in figures.items())
@@ -109,16 +123,17 @@ def crossings(report):
 # OFFSET
 
 def offset_lines(figures):
-    """One line per figure of OFFSET_LIMITS, and whether each sigma is within its limit."""
+    """One line per figure of OFFSET_ROWS, and whether each sigma is within its row's limit."""
     lines, passed = [], True
-    for name, (title, limit) in OFFSET_LIMITS.items():
+    for name, (title, row_name) in OFFSET_ROWS.items():
         values = figures.get(name, [])
         if len(values) != 3:
             raise SweepError(f"{name}: {len(values)} values, not min, max and sigma")
         low, high, sigma = values
-        within = sigma <= limit
+        _, bound = limit(row_name)
+        within = sigma <= bound
         passed &= within
-        lines.append(f"| {title} ({name}) | {low:.3f} | {high:.3f} | {sigma:.3f} | {limit} | "
+        lines.append(f"| {title}, row {row_name} ({name}) | {low:.3f} | {high:.3f} | {sigma:.3f} | {bound:g} | "
                      f"{'met' if within else 'missed'} |")
     return lines, passed
 
@@ -200,14 +215,15 @@ def dcgain_lines(samples, printed):
             or not math.isclose(max(gains), printed[1], rel_tol=1e-4):
         raise SweepError(f"the sample folders' gains {low['gain_db']:.5g} to {max(gains):.5g} dB are not "
                          f"the {'..'.join(f'{v:.5g}' for v in printed[:2]) or 'missing'} dB that signoff sim printed")
-    lines = [f"Smallest gain {low['gain_db']:.2f} dB in sample {worst} (row dc_gain, at least 56 dB); its output "
+    _, bound = limit("dc_gain")
+    lines = [f"Smallest gain {low['gain_db']:.2f} dB in sample {worst} (row dc_gain, at least {bound:g} dB); its output "
              f"common mode {low['vocm_plus_v']:.4f} V at +0.4 V and {low['vocm_minus_v']:.4f} V at -0.4 V "
              f"differential output. Gain over the samples {low['gain_db']:.2f} to {max(gains):.2f} dB, "
              f"sigma {printed[2]:.2f} dB.", "",
              "| sample | gain_db | vocm_plus_v (V) | vocm_minus_v (V) |", "|---|---|---|---|"]
     lines += [f"| {number} | {sample['gain_db']:.3f} | {sample['vocm_plus_v']:.4f} | {sample['vocm_minus_v']:.4f} |"
               for number, sample in samples.items()]
-    return lines, low["gain_db"] >= 56
+    return lines, low["gain_db"] >= bound
 
 
 def dcgain30(report):

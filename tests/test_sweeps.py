@@ -1,6 +1,6 @@
 import pytest
 
-from measure.sweeps import (SweepError, dcgain_lines, offset_lines, parse_run, read_figures, read_samples,
+from measure.sweeps import (SweepError, dcgain_lines, limit, offset_lines, parse_run, read_figures, read_samples,
                             smallest)
 
 NAMES = ("gain_db", "vocm_plus_v", "vocm_minus_v")
@@ -72,7 +72,7 @@ def test_offset_lines_of_known_spread():
     lines, passed = offset_lines({"vos_mv": [-3.9, 4.2, 1.32], "vocm_error_mv": [-25.0, 21.5, 9.24]})
     assert passed
     assert lines == ["| input offset, row offset (vos_mv) | -3.900 | 4.200 | 1.320 | 3 | met |",
-                     "| output common-mode error, project row vocm_mismatch (vocm_error_mv) | -25.000 | 21.500 | "
+                     "| output common-mode error, row vocm_mismatch (vocm_error_mv) | -25.000 | 21.500 | "
                      "9.240 | 15 | met |"]
 
 
@@ -185,3 +185,16 @@ def test_garbled_or_short_post_log_fails(tmp_path, text):
 def test_read_figures_of_known_log(tmp_path):
     (tmp_path / "post.log").write_text("gain_db = 60.768\nvocm_plus_v = 0.894558\n\n")
     assert read_figures(tmp_path / "post.log") == {"gain_db": 60.768, "vocm_plus_v": 0.894558}
+
+
+# LIMITS FROM THE CONFIGURATION
+
+def test_limits_come_from_the_rows():
+    assert limit("offset") == ("max", 3)
+    assert limit("vocm_mismatch") == ("max", 15)
+    assert limit("dc_gain") == ("min", 56)
+
+
+def test_unknown_row_fails():
+    with pytest.raises(SweepError):
+        limit("nokit_row")
