@@ -88,9 +88,10 @@ Rows under `ota` are the core alone (signoff/ota.toml, kind analog); the others 
 (signoff/bitco.toml). The netlist column says what each bench's runs simulated, read from the cells
 that signoff wrote beside them: "core extracted" is the core as Magic extracts it, with capacitance
 only, and the bias generator, the capacitor network and the latch as schematics. The sign-off runs
-the mismatch rows (offset, vocm_mismatch) with 30 samples at tt only. Longer records, run on the
-schematic, are in doc/runs/: the crossings of the specification's ranges, 200 offset samples, and the
-DC gain of 30 mismatch samples at ff_hot. Rows that are not built yet are listed in signoff/pending
+the mismatch rows (offset, vocm_mismatch) with 30 samples at tt only. Longer records are in
+doc/runs/: the crossings of the specification's ranges (core extracted; the margins bench on the
+schematic, since it probes devices), and, on the schematic, 200 offset samples and the DC gain of 30
+mismatch samples at ff_hot. Rows that are not built yet are listed in signoff/pending
 with their reasons.
 
 ![The drawn core](doc/img/layout.png)
