@@ -390,7 +390,7 @@ ring p 15.84 2.55 30.9 14.6
 # that the strings fit the cascode rows: vdda MF2 fm MF1 cf MF1 fm MF2 vdda
 # twice, a dummy finger at each end. MF in the upper row over MV in the lower
 # one, the same fingers at the same places; their lvt cascodes beside them.
-mos MFC pfet_01v8_lvt 7 1 1 13.5 46.21 top
+mos MFC pfet_01v8_lvt 7 0.5 1 13.5 46.21 top
 gate MFC 50.03 {0}
 sd MFC 42.4 {0}
 sd MFC 41.8 {1}
@@ -401,7 +401,7 @@ tie MF {9} {10}
 drop MF 39.05 {0 1 5 9 10}
 sd MF 41.2 {2 4 6 8}
 sd MF 41.8 {3 7}
-mos MVC pfet_01v8_lvt 5 1 1 13.5 30.9 bottom
+mos MVC pfet_01v8_lvt 5 0.5 1 13.5 30.9 bottom
 gate MVC 28.08 {0}
 sd MVC 35.2 {0}
 sd MVC 34.6 {1}
@@ -415,16 +415,16 @@ sd MV 34.6 {3 7}
 track 28.08 20.9 30.3
 trunk 30.3 {11.2 28.08 50.73}
 
-# Fold mirrors: 3.2/1 units in the tail row, in pairs that share a source,
+# Fold mirrors: 3.2/0.5 units in the tail row, in pairs that share a source,
 # MNM MNM, MND MNM, MVD MVM, dummies at the ends. Each unit has one end of a
 # diffusion and one shared stripe, so all six see the same edges.
 foreach {name x} {mirrordl 18.015 mirrordr 29.405} {
-    mos $name nfet_01v8 3.2 1 1 $x 0 top
+    mos $name nfet_01v8 3.2 0.5 1 $x 0 top
     tie $name {0} {0 1}
     drop $name -2.25 {0 1}
 }
 foreach {name x} {gaina 20.54 gainb 23.71 fold 26.88} {
-    mos $name nfet_01v8 3.2 1 2 $x 0 top
+    mos $name nfet_01v8 3.2 0.5 2 $x 0 top
     gate $name 1.875 {0 1}
     drop $name -2.25 {1}
 }
@@ -436,9 +436,9 @@ sd fold -1.15 {2}
 track 1.875 19.895 25.3
 track 1.875 26.235 26.9
 track -0.55 18.6 25.0
-track 0.05 22.42 25.3
-track 0.65 25.59 26.9
-track -1.15 28.17 28.9
+track 0.05 [stripe gainb 0] 25.3
+track 0.65 [stripe fold 0] 26.9
+track -1.15 [stripe fold 2] 28.9
 
 # Fold diode clamps
 foreach {name x d s} {MCH 25.8 0 1 MCW 26.83 1 0} {
