@@ -145,10 +145,13 @@ Review of the first circuit
        CMFB. The sense pairs (nfet_05v0_nvt 2.4/3.4) fold their output and vcm halves under matched
        sources, the vcm fold is mirrored into the output fold so that the sense tails' and the
        replica's errors cancel, and the difference drives the steered share with a current gain
-       of 4.5. The replica sink is six strings of two tail units.
+       of 4.5. The replica sink is six strings of two tail units. The fold mirrors and cascodes
+       are at L 0.5, which keeps the CM phase margin above 60 degrees at every crossing of the
+       extracted core.
      - Project row ``vocm_mismatch`` (output CM sigma at most 15 mV, 30 samples, tt),
        ``cm_phase_margin`` at every corner, the ``cmloop`` bench's loop gain and crossover at
-       each corner, ``make dcgain30`` (doc/runs/dcgain-mismatch.md).
+       each corner, ``make crossings`` with cmloop on the extracted core, ``make dcgain30``
+       (doc/runs/dcgain-mismatch.md).
    * - C2
      - Wake-up took 257 ns of 300 at ss_cold on the schematic, on the slow tail of the CM loop,
        which leaves too little for extraction.
