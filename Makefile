@@ -8,9 +8,9 @@ PYTHON := $(VENV)/bin/python
 # signoff runs each bench's post step as python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist schematics rtl venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots clean
+.PHONY: all netlist schematics rtl model venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots clean
 
-all: netlist rtl layout
+all: netlist rtl model layout
 
 netlist: $(NETLISTS)
 
@@ -37,6 +37,13 @@ rtl: build/ctrl.vvp
 build/ctrl.vvp: rtl/bitco_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# MODEL
+model: build/model/bitco_ota.osdi
+
+build/model/bitco_ota.osdi: model/bitco_ota.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT
 # Magic carries on after an error in its script, so the log is searched for one.
