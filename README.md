@@ -122,12 +122,43 @@ to doc/runs/.
 configuration in signoff/, and prints signoff/pending.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice with its
-Icarus co-simulation library, xschem, Magic, Netgen, KLayout, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Python
+Icarus co-simulation library, OpenVAF, xschem, Magic, Netgen, KLayout, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Python
 packages are in requirements.txt.
 
 `signoff run signoff/bitco.toml` ends with one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list (signoff/pending), which holds every row,
 cell and planted fault that is not built or not met yet, each with its reason.
+
+## Model
+
+model/bitco_ota.va is the Verilog-A model of the amplifier with its bias and CMFB, compiled by
+OpenVAF (`make model`). Each side's output current is the differential transconductance gm/2 times
+the input, limited by tanh to islew, the half tail current. The output conductance gm/a0 sets the
+DC gain; past `swing` from vcm it grows by e every `soft` volts. The input passes through the second
+pole fp2, and cin and cout are the inputs' and outputs' own capacitance. A common-mode conductance
+holds the outputs at vcm. Power-down clamps both outputs to vcm; on release a wake state builds up
+with the first-order time constant tau_wake and scales the transconductance and the slew current.
+
+The command bench `model` (measure/model.py, decks in benches/model/) fits the model at each corner
+on the transistor blocks that sign-off hands it, the core as extracted:
+
+| parameter | taken from |
+|---|---|
+| a0, gm, cout | open-loop AC with 2 pF and then 4 pF on each output: the gain at 10 Hz and the two unity-gain frequencies |
+| fp2 | the phase at unity gain with 2 pF, beyond the dominant pole's 90 deg |
+| cin | the gates' admittance at 1 MHz |
+| islew | a 0.5 V differential step at the gates: the output's slope between 20% and 60% of its excursion, times each side's capacitance |
+| swing, soft | the DC transfer: the output excursion where the gain has fallen to a half and to a quarter of a0 |
+| tau_wake | the supply current after release from power-down: the time it takes to stay within 1%, over ln 100 |
+
+It writes the parameters beside the run (bitco_ota.params), runs the settle bench's sequence twice
+in one deck, once with the transistor amplifier and once with the model, and prints settle_error_pct,
+the difference of their 0.1% settling times. It then runs the model in a gain-of-two
+switched-capacitor stage (2 pF in and 1 pF feedback per side, the kit's MIM capacitors and native
+switches) through 1000 wake-ups of 1.3 us: 300 ns of wake with the input sampled, the step, and the
+output 100 ns after it compared with its settled value. The input of each cycle comes from a seeded
+PWL, 0.05 to 0.2 V differential of either sign. missed_wakeups counts the cycles not within 0.1% of
+the settled output.
 
 ## Controller
 
