@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 # signoff runs each bench's post step as python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist schematics rtl model venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots clean
+.PHONY: all netlist schematics rtl model venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots datasheet clean
 
 all: netlist rtl model layout
 
@@ -54,8 +54,8 @@ build/layout/ota.mag: layout/ota.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl < /dev/null > ota.log 2>&1
 	@if grep -i '^error' build/layout/ota.log; then rm -f $@; exit 1; fi
 
-layout-png: layout
-	klayout -zz -r layout/png.py -rd gds=build/layout/ota.gds -rd png=doc/img/layout.png
+layout-png: layout venv
+	$(PYTHON) -m measure.plots doc/img layout.png
 
 # TESTS
 test: all venv
@@ -85,8 +85,17 @@ dcgain30: all venv
 	$(WITH_VENV) $(PYTHON) -m measure.sweeps dcgain30 doc/runs/dcgain-mismatch.md
 
 plots: all venv
-	for bench in system settle loop; do $(WITH_VENV) signoff sim signoff/bitco.toml $$bench --corner tt || exit 1; done
+	for bench in system settle loop wake dcgain; do $(WITH_VENV) signoff sim signoff/bitco.toml $$bench --corner tt || exit 1; done
 	$(WITH_VENV) $(PYTHON) -m measure.plots doc/img
+
+# DATASHEET
+# RUN names the sign-off run whose folders are given, for the datasheet's first line.
+BITCO_RUN ?= build/signoff/bitco
+OTA_RUN ?= build/signoff/ota
+RUN ?= make signoff in this worktree
+
+datasheet: venv
+	$(PYTHON) -m measure.datasheet doc/datasheet.md "$(RUN)" bitco=$(BITCO_RUN) ota=$(OTA_RUN)
 
 clean:
 	rm -rf build

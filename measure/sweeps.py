@@ -25,6 +25,9 @@ SCHEMATIC_BENCHES = ("margins",)
 DCGAIN_SAMPLES = 30
 DCGAIN_CORNER = "ff_hot"
 DCGAIN_RUNS = Path("build/signoff/bitco.sim.dcgain/spec/dcgain")
+OFFSET_SAMPLES = 200
+OFFSET_WORKERS = 2
+OFFSET_RUNS = Path("build/signoff/bitco.sim.offset/spec/offset")
 
 
 class SweepError(Exception):
@@ -81,13 +84,17 @@ def simulate(config, bench, corner, *options, spread=False, schematic=True):
     return figures, problems, time.monotonic() - start
 
 
-def stamp():
-    """Start time and the sources' commit, for a record's first line."""
+def commit():
+    """The sources' commit, for a record. Changes under doc/ are records and notes, not sources."""
     def git(*words):
         return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
-    changed = git("status", "--porcelain", "--", ".", ":!doc/runs")
-    commit = f"commit {git('rev-parse', '--short', 'HEAD')}{' with uncommitted changes' if changed else ''}"
-    return f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC on {commit}"
+    changed = git("status", "--porcelain", "--", ".", ":!doc")
+    return f"commit {git('rev-parse', '--short', 'HEAD')}{' with uncommitted changes' if changed else ''}"
+
+
+def stamp():
+    """Start time and the sources' commit, for a record's first line."""
+    return f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC on {commit()}"
 
 
 def shown(values):
@@ -138,21 +145,50 @@ def offset_lines(figures):
     return lines, passed
 
 
+def check_spread(samples, name, printed):
+    """The samples' smallest and largest figure NAME against the min..max that signoff sim PRINTED,
+    which it gives to a few digits only."""
+    values = [sample[name] for sample in samples.values()]
+    if len(printed) != 3 or not math.isclose(min(values), printed[0], rel_tol=5e-3, abs_tol=1e-3) \
+            or not math.isclose(max(values), printed[1], rel_tol=5e-3, abs_tol=1e-3):
+        raise SweepError(f"the sample folders' {name} {min(values):.5g} to {max(values):.5g} are not the "
+                         f"{'..'.join(f'{v:.5g}' for v in printed[:2]) or 'missing'} that signoff sim printed")
+
+
+def write_samples(path, header, samples, names):
+    """Each sample's figures as CSV, after `# key = value` lines that name the run."""
+    lines = [f"# {key} = {value}" for key, value in header.items()]
+    lines.append(",".join(("sample", *names)))
+    lines += [",".join((str(number), *(f"{sample[name]:.6g}" for name in names))) for number, sample in samples.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def offset200(report):
     began = stamp()
-    options = ("--samples", "200", "-j", str(WORKERS))
+    options = ("--samples", str(OFFSET_SAMPLES), "-j", str(OFFSET_WORKERS))
+    command = " ".join(command_line(BITCO, "offset", "tt", *options))
     figures, problems, seconds = simulate(BITCO, "offset", "tt", *options, spread=True)
+    samples_path = Path(report).with_suffix(".csv")
     lines = ["# Offset, 200 samples", "",
-             f"Run on the schematic by `make offset200`, started {began}, {seconds / 60:.0f} min: "
-             f"`{' '.join(command_line(BITCO, 'offset', 'tt', *options))}`. "
-             "Fixed-seed mismatch, 200 samples at tt; the limits apply to sigma.", "",
+             f"Run on the schematic by `make offset200`, started {began}, {seconds / 60:.0f} min: `{command}`. "
+             f"Fixed-seed mismatch, {OFFSET_SAMPLES} samples at tt; the limits apply to sigma. Each sample's figures, "
+             f"as its ngspice log under {OFFSET_RUNS} prints them, are in {samples_path.name}.", "",
              "| figure | min (mV) | max (mV) | sigma (mV) | limit on sigma (mV) | status |", "|---|---|---|---|---|---|"]
+    passed = False
     try:
         table, passed = offset_lines(figures)
         lines += table
     except SweepError as error:
         problems.append(str(error))
-        passed = False
+    samples_path.unlink(missing_ok=True)
+    try:
+        samples = read_samples(OFFSET_RUNS, "tt", OFFSET_SAMPLES, tuple(OFFSET_ROWS), log="run.log", reader=read_printed)
+        for name in OFFSET_ROWS:
+            check_spread(samples, name, figures.get(name, []))
+        write_samples(samples_path, {"command": f"make offset200 ({command})", "started": began,
+                                     "netlist": "schematic"}, samples, tuple(OFFSET_ROWS))
+    except SweepError as error:
+        problems.append(str(error))
     lines += ["", f"Problems: {'; '.join(problems) or 'none'}."]
     Path(report).write_text("\n".join(lines) + "\n")
     return passed and not problems
@@ -183,7 +219,31 @@ def read_figures(path):
     return figures
 
 
-def read_samples(runs, corner, count, names):
+def read_printed(path, names):
+    """Figures NAMES from the `name = value` lines of an ngspice log, each exactly once, among its
+    other lines."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SweepError(f"{path}: {error.strerror}")
+    figures = {}
+    for line in map(str.strip, text.splitlines()):
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        if match.group(1) in figures:
+            raise SweepError(f"{path}: {match.group(1)} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SweepError(f"{path}: unread line {line!r}")
+        if not math.isfinite(value):
+            raise SweepError(f"{path}: {line}")
+        figures[match.group(1)] = value
+    return figures
+
+
+def read_samples(runs, corner, count, names, log="post.log", reader=None):
     """Figures NAMES of samples 1 to COUNT. signoff sim runs sample N in RUNS/CORNER_sample_N, where
     run.log is ngspice's log and post.log holds the figures the bench's post step printed."""
     found = sorted(path.name for path in runs.glob(f"{corner}_sample_*"))
@@ -192,7 +252,8 @@ def read_samples(runs, corner, count, names):
         raise SweepError(f"{runs}: {len(found)} sample folders, not samples 1 to {count}")
     samples = {}
     for number in range(1, count + 1):
-        figures = read_figures(runs / f"{corner}_sample_{number}" / "post.log")
+        path = runs / f"{corner}_sample_{number}" / log
+        figures = reader(path, names) if reader else read_figures(path)
         missing = [name for name in names if name not in figures]
         if missing:
             raise SweepError(f"sample {number}: no {', '.join(missing)}")

@@ -11,13 +11,13 @@ BEGIN = "<!-- results: typed out by python3 -m measure.table from a run's values
 END = "<!-- end of results -->"
 
 
-def rows(name, folder=Path("signoff")):
-    """Every [[spec]] row of a configuration and its locked limits, in their order."""
+def rows(name, folder=Path("signoff"), key="spec"):
+    """Every [[spec]] row (or other KEY) of a configuration and its locked limits, in their order."""
     found = []
     for path in (folder / f"{name}.limits.toml", folder / f"{name}.toml"):
         if not path.is_file():
             raise MeasureError(f"{path}: no such file")
-        found += tomllib.loads(path.read_text()).get("spec", [])
+        found += tomllib.loads(path.read_text()).get(key, [])
     return found
 
 
@@ -76,37 +76,46 @@ def number(value):
 
 
 HEADER = ["| row | limit | unit | tt | ss_cold | ff_hot | netlist | status |", "|---|---|---|---|---|---|---|---|"]
+NOTHING = {"corners": {}, "netlists": set()}
+
+
+def limit_text(row):
+    return f"at least {number(row['min'])}" if "min" in row else f"at most {number(row['max'])}"
+
+
+def status(row, found):
+    """'not built', 'missed at' the corners whose worst figure misses, or 'met where run'."""
+    missed = [corner for corner in CORNERS
+              if corner in found["corners"] and not met(row, worst(row, found["corners"][corner]))]
+    if not found["corners"]:
+        text = "not built"
+    elif missed:
+        text = "missed at " + ", ".join(missed)
+    else:
+        text = "met where run"
+    if row.get("stretch") and found["corners"]:
+        text += " (stretch)"
+    return text
+
+
+def netlist(row, found, run=None):
+    """Netlists that values.csv names for the row or, with a run folder, the one its bench's runs
+    simulated, since the netlist column of values.csv names the schematic for a drawn cell too."""
+    text = ", ".join(sorted(found["netlists"])) or "none"
+    if run is not None and found["corners"]:
+        text = simulated(run, row["figure"].split(".")[0]) or text
+    return text
 
 
 def table(spec_rows, values, label="", run=None):
-    """Rows of the README table. With a run folder, the netlist of each row is read from its
-    bench's runs, since the netlist column of values.csv names the schematic for a drawn cell too."""
+    """Rows of the README table, each corner's figure being the worst of its variants."""
     lines = []
     for row in spec_rows:
-        limit = f"at least {number(row['min'])}" if "min" in row else f"at most {number(row['max'])}"
-        found = values.get(row["name"], {"corners": {}, "netlists": set()})
-        cells, missed = [], []
-        for corner in CORNERS:
-            if corner in found["corners"]:
-                figure = worst(row, found["corners"][corner])
-                cells.append(number(figure))
-                if not met(row, figure):
-                    missed.append(corner)
-            else:
-                cells.append("not run")
-        if not found["corners"]:
-            status = "not built"
-        elif missed:
-            status = "missed at " + ", ".join(missed)
-        else:
-            status = "met where run"
-        if row.get("stretch") and found["corners"]:
-            status += " (stretch)"
-        netlist = ", ".join(sorted(found["netlists"])) or "none"
-        if run is not None and found["corners"]:
-            netlist = simulated(run, row["figure"].split(".")[0]) or netlist
-        lines.append(f"| {label}{row['name']} | {limit} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {netlist} | {status} |")
+        found = values.get(row["name"], NOTHING)
+        cells = [number(worst(row, found["corners"][corner])) if corner in found["corners"] else "not run"
+                 for corner in CORNERS]
+        lines.append(f"| {label}{row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {netlist(row, found, run)} | {status(row, found)} |")
     return "\n".join(lines)
 
 

@@ -1,7 +1,8 @@
 import pytest
 
-from measure.sweeps import (SweepError, dcgain_lines, limit, offset_lines, parse_run, read_figures, read_samples,
-                            smallest)
+from measure.plots import read_samples as read_samples_file
+from measure.sweeps import (SweepError, check_spread, dcgain_lines, limit, offset_lines, parse_run, read_figures,
+                            read_printed, read_samples, smallest, write_samples)
 
 NAMES = ("gain_db", "vocm_plus_v", "vocm_minus_v")
 
@@ -88,6 +89,67 @@ def test_offset_sigma_over_limit_is_missed(figures):
 def test_offset_missing_figures_fail(figures):
     with pytest.raises(SweepError):
         offset_lines(figures)
+
+
+OFFSET_NAMES = ("vos_mv", "vocm_error_mv")
+
+
+def ngspice_log(vos, vocm):
+    return ("Circuit: * run at tt, 1.8 v, 27 c\nNo. of Data Rows : 1\n"
+            f"vos_mv = {vos}\nvocm_error_mv = {vocm}\nNote: Simulation executed from .control section \n")
+
+
+def offset_samples(runs, values=((0.7265, 11.14), (-1.5, -3.25), (2.25, 8.0))):
+    for number, (vos, vocm) in enumerate(values, start=1):
+        folder = runs / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(ngspice_log(vos, vocm))
+
+
+def read_offsets(runs, count=3):
+    return read_samples(runs, "tt", count, OFFSET_NAMES, log="run.log", reader=read_printed)
+
+
+def test_offset_samples_from_ngspice_logs(tmp_path):
+    offset_samples(tmp_path)
+    samples = read_offsets(tmp_path)
+    assert samples[1] == {"vos_mv": 0.7265, "vocm_error_mv": 11.14}
+    assert samples[2] == {"vos_mv": -1.5, "vocm_error_mv": -3.25}
+
+
+@pytest.mark.parametrize("text", [ngspice_log("0.7x", 1), ngspice_log(1, "nan"), "vos_mv = 1\n",
+                                  ngspice_log(1, 2) + "vos_mv = 3\n", "Error: no such vector vos_mv\n"])
+def test_garbled_or_short_ngspice_log_fails(tmp_path, text):
+    offset_samples(tmp_path)
+    (tmp_path / "tt_sample_2" / "run.log").write_text(text)
+    with pytest.raises(SweepError):
+        read_offsets(tmp_path)
+
+
+@pytest.mark.parametrize("printed", [[-1.5, 2.25, 1.9], [-1.50049, 2.2504, 1.9]])
+def test_spread_as_printed_agrees(tmp_path, printed):
+    offset_samples(tmp_path)
+    check_spread(read_offsets(tmp_path), "vos_mv", printed)
+
+
+@pytest.mark.parametrize("printed", [[2.25, -1.5, 1.9], [-1.5, 0.7265, 1.9], [-3.0, 2.25, 1.9], [-1.5, 2.25], []])
+def test_spread_unlike_the_samples_fails(tmp_path, printed):
+    offset_samples(tmp_path)
+    with pytest.raises(SweepError):
+        check_spread(read_offsets(tmp_path), "vos_mv", printed)
+
+
+def test_samples_file_round_trip(tmp_path):
+    offset_samples(tmp_path / "runs")
+    path = tmp_path / "offset200.csv"
+    header = {"command": "make offset200 (signoff sim)", "started": "2026-12-25 18:19 UTC on commit e778e85",
+              "netlist": "schematic"}
+    write_samples(path, header, read_offsets(tmp_path / "runs"), OFFSET_NAMES)
+    assert path.read_text().splitlines()[3:5] == ["sample,vos_mv,vocm_error_mv", "1,0.7265,11.14"]
+    found, columns = read_samples_file(path)
+    assert found == header
+    assert list(columns["vos_mv"]) == [0.7265, -1.5, 2.25]
+    assert list(columns["sample"]) == [1, 2, 3]
 
 
 # DC GAIN UNDER MISMATCH

@@ -84,6 +84,8 @@ Figures from `.ci/run` on a clean clone of commit 8a41170 (2026-12-25).
 | ota dc_gain | at least 56 | dB | 65.8 | 66.1 | 60.5 | core extracted | met where run |
 <!-- end of results -->
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives each row's min, typ and max with the pins, modes, self-test, model parameters and curves; `make datasheet` types it out from the same run folders.
+
 Rows under `ota` are the core alone (signoff/ota.toml, kind analog); the others are the whole IP
 (signoff/bitco.toml). The netlist column says what each bench's runs simulated, read from the cells
 that signoff wrote beside them: "core extracted" is the core as Magic extracts it, with capacitance
