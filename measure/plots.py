@@ -1,6 +1,7 @@
 import csv
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -42,8 +43,9 @@ def sim_run(bench, sources):
 
 
 def finish(figure, path, run):
-    figure.text(0.01, 0.01, f"{run['command']}, {run['sources']}, {run['netlist']}", fontsize=7, color="0.4")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    lines = textwrap.wrap(f"{run['command']}, {run['sources']}, {run['netlist']}", int(16 * figure.get_figwidth()))
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.03 * len(lines), 1, 1))
     figure.savefig(path, dpi=90)
     plt.close(figure)
     return run
@@ -206,14 +208,14 @@ def offset(target, sources):
     except SweepError as error:
         raise MeasureError(str(error)) from None
     run = {"command": header["command"], "sources": header["started"].split(" on ", 1)[1], "netlist": header["netlist"]}
-    figure, axis = plt.subplots(figsize=(6, 3.5))
+    figure, axis = plt.subplots(figsize=(6.5, 3.5))
     counts, edges, _ = axis.hist(vos, bins=20, color="0.7", edgecolor="0.3")
     x = np.linspace(edges[0], edges[-1], 200)
     axis.plot(x, vos.size * (edges[1] - edges[0]) * np.exp(-0.5 * ((x - mean) / sigma) ** 2) / (sigma * np.sqrt(2 * np.pi)))
     axis.set_xlabel("input-referred offset, mV")
     axis.set_ylabel("samples")
-    axis.set_title(f"Offset of {vos.size} mismatch samples, tt: mean {mean:.2f} mV, sigma {sigma:.2f} mV "
-                   f"(limit {bound:g})", fontsize=10)
+    axis.set_title(f"Offset of {vos.size} mismatch samples, tt: mean {mean:.2f}, sigma {sigma:.2f} mV "
+                   f"(limit {bound:g} mV)", fontsize=10)
     return finish(figure, target / "offset.png", run)
 
 
