@@ -89,13 +89,15 @@ plots: all venv
 	$(WITH_VENV) $(PYTHON) -m measure.plots doc/img
 
 # DATASHEET
-# RUN names the sign-off run whose folders are given, for the datasheet's first line.
+# RUN names the sign-off run whose folders are given, for the datasheet's first line. It reaches
+# the recipe through the environment, so that quotes and backticks in it stay text.
 BITCO_RUN ?= build/signoff/bitco
 OTA_RUN ?= build/signoff/ota
 RUN ?= make signoff in this worktree
+export RUN
 
 datasheet: venv
-	$(PYTHON) -m measure.datasheet doc/datasheet.md "$(RUN)" bitco=$(BITCO_RUN) ota=$(OTA_RUN)
+	$(PYTHON) -m measure.datasheet doc/datasheet.md "$$RUN" bitco=$(BITCO_RUN) ota=$(OTA_RUN)
 
 clean:
 	rm -rf build
