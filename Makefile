@@ -3,6 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ota bias scnet latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+RTL := rtl/bitco_ctrl.sv rtl/bitco_clock_gate.sv
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # signoff runs each bench's post step as python3 from PATH, so the venv goes first
@@ -34,9 +35,9 @@ schematics: venv
 
 rtl: build/ctrl.vvp
 
-build/ctrl.vvp: rtl/bitco_ctrl.sv
+build/ctrl.vvp: $(RTL)
 	@mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $(RTL)
 
 # LAYOUT
 # Magic carries on after an error in its script, so the log is searched for one.

@@ -60,15 +60,10 @@ module bitco_ctrl (
     // stop and still reopen. Both are slow mission inputs, and the latch keeps the enable steady
     // while clk is high, so a late change delays the first gated pulse and never clips it.
     logic gate_enable;
-    logic gate_open;
 
     assign gate_enable = !pd_req || st_start || !released || testing || !pd_q;
 
-    always_latch begin
-        if (!clk) gate_open = gate_enable;
-    end
-
-    assign gclk = clk && gate_open;
+    bitco_clock_gate clock_gate (.clk(clk), .enable(gate_enable), .gated_clk(gclk));
 
     // RESET RELEASE
     logic [1:0] release_sync;

@@ -8,7 +8,7 @@ trap 'rm -rf "$work"' EXIT
 # RUN ONE BENCH
 run_bench() {
     local bench=$1
-    iverilog -g2012 -o "$work/$bench.vvp" "$root/rtl/bitco_ctrl.sv" "$root/tb/$bench.sv" || return 1
+    iverilog -g2012 -o "$work/$bench.vvp" "$root/rtl/bitco_ctrl.sv" "$root/rtl/bitco_clock_gate.sv" "$root/tb/$bench.sv" || return 1
     vvp -n "$work/$bench.vvp" > "$work/$bench.log" || return 1
     grep -v 'finish called' "$work/$bench.log"
 }
