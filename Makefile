@@ -9,9 +9,9 @@ PYTHON := $(VENV)/bin/python
 # signoff runs each bench's post step as python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist schematics rtl venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots clean
+.PHONY: all netlist schematics rtl synth venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots clean
 
-all: netlist rtl layout
+all: netlist rtl synth layout
 
 netlist: $(NETLISTS)
 
@@ -38,6 +38,17 @@ rtl: build/ctrl.vvp
 build/ctrl.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ $(RTL)
+
+# SYNTHESIS
+# The controller on the kit's typical cells, written as a SPICE subcircuit for the transistor benches
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+synth: build/synth/bitco_ctrl.spice
+
+build/synth/bitco_ctrl.spice: $(RTL) flow/synth.tcl flow/clock_gate_map.v flow/spice_netlist.py
+	rm -rf build/synth && mkdir -p build/synth
+	yosys -c flow/synth.tcl -- build/synth > build/synth/yosys.log 2>&1 || { tail -n 20 build/synth/yosys.log; exit 1; }
+	python3 -m flow.spice_netlist build/synth/bitco_ctrl.json $(KIT_SPICE) $@
 
 # LAYOUT
 # Magic carries on after an error in its script, so the log is searched for one.
