@@ -71,8 +71,38 @@ def supply_average(folder, name, start, stop):
     return {label: -mean_over(t, column(table, f"i({label})"), start, stop) * 1e6 for label in ("vdda", "vddd")}
 
 
+# The controller leaves reset two gated clocks after rst_n rises at 20 ns and then stops its clock.
+PD_WINDOW = (100e-9, 200e-9)
+RELEASE_EDGES = 2
+
+
+def controller_settled(folder, start, stop):
+    """Fails unless clk runs through the window while the controller's gated clock, having passed the
+    release edges before it, stays low, and pd and rst_cf stay high with cmp_en low."""
+    table = read_table(folder / "controller.txt")
+    t = column(table, "time")
+    clk = column(table, "v(clk)")
+    level = clk.max() / 2
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise MeasureError(f"no samples from {start:.4g} to {stop:.4g} s")
+    clock_edges = rising_edges(t, clk, level)
+    if np.count_nonzero((clock_edges >= start) & (clock_edges <= stop)) < round((stop - start) / CLOCK_PERIOD) - 1:
+        raise MeasureError("clk does not run through the window")
+    gated = rising_edges(t, column(table, "v(xctrl.gclk)"), level)
+    if np.count_nonzero(gated < start) < RELEASE_EDGES:
+        raise MeasureError(f"{np.count_nonzero(gated < start)} gated clock edges before the window, fewer than the release takes")
+    if np.any(gated >= start) or column(table, "v(xctrl.gclk)")[inside].max() > level:
+        raise MeasureError("the gated clock still runs in the window")
+    for name, high in (("v(pd)", True), ("v(rst_cf)", True), ("v(cmp_en)", False)):
+        wave = column(table, name)[inside]
+        if (wave.min() < level) if high else (wave.max() > level):
+            raise MeasureError(f"{name} leaves its power-down level in the window")
+
+
 def pd(folder):
-    current = supply_average(folder, "current.txt", 300e-9, 500e-9)
+    controller_settled(folder, *PD_WINDOW)
+    current = supply_average(folder, "current.txt", *PD_WINDOW)
     return {"i_vdda_ua": current["vdda"], "i_vddd_ua": current["vddd"],
             "i_total_ua": current["vdda"] + current["vddd"]}
 

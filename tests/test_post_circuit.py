@@ -233,10 +233,10 @@ def test_wake_bad_tables_fail(tmp_path):
 
 # SUPPLY CURRENT
 
-def current_table(folder, vdda, vddd, stop=500 * NS):
+def current_table(folder, vdda, vddd, stop=500 * NS, surge_ns=20):
     """Currents as ngspice gives them, negative out of each supply's positive terminal."""
     t = grid(stop, 0.5 * NS)
-    surge = 40e-6 * np.exp(-t / (20 * NS))
+    surge = 40e-6 * np.exp(-t / (surge_ns * NS))
     ripple = 0.2e-6 * np.sin(2 * np.pi * t / (10 * NS))
     # clock spikes of 20 uA over 1 ns at 5 ns past every 10 ns, 1 uA on average
     spikes = 20e-6 * np.clip(1 - np.abs((t % (10 * NS)) - 5 * NS) / (0.5 * NS), 0, None)
@@ -245,12 +245,68 @@ def current_table(folder, vdda, vddd, stop=500 * NS):
     return folder / "current.txt"
 
 
+def controller_table(folder, gated_edges=4, stop=200 * NS, clock_stops=None, changes=None):
+    """clk rising 1 ns past every 10 ns, the gated clock following its first edges, power-down levels."""
+    edges = [(1 + 10 * k) * NS for k in range(int(stop / (10 * NS)))]
+    clock = [(edge, 1) for edge in edges if clock_stops is None or edge < clock_stops]
+    clock = [change for edge, _ in clock for change in ((edge, 1), (edge + 5 * NS, 0))]
+    waves = {"clk": logic(clock), "xctrl.gclk": logic(clock[:2 * gated_edges]),
+             "pd": logic([], start=1), "rst_cf": logic([], start=1), "cmp_en": logic([])}
+    for name, change in (changes or {}).items():
+        waves[name] = logic(change, start=1 - change[0][1])
+    t = grid(stop, 0.25 * NS, *(points[0] for points in waves.values()))
+    write_table(folder, "controller.txt", {"time": t, **{f"v({name})": sample(t, points) for name, points in waves.items()}})
+    return folder / "controller.txt"
+
+
+def pd_tables(folder, vdda, vddd, stop=200 * NS, **controller):
+    controller_table(folder, stop=stop, **controller)
+    return current_table(folder, vdda, vddd, stop=stop, surge_ns=4)
+
+
 def test_pd_currents_of_known_value(tmp_path):
-    current_table(tmp_path, 0.35e-6, 0.12e-6)
+    pd_tables(tmp_path, 0.35e-6, 0.12e-6)
     result = pd(tmp_path)
     assert result["i_vdda_ua"] == pytest.approx(0.35, abs=1e-4)
     assert result["i_vddd_ua"] == pytest.approx(1.12, abs=1e-4)
     assert result["i_total_ua"] == pytest.approx(1.47, abs=1e-4)
+
+
+@pytest.mark.parametrize("controller", [
+    {"gated_edges": 1},                                   # the gate closed before the release
+    {"gated_edges": 12},                                  # gated clock still runs at 111 ns
+    {"clock_stops": 150 * NS},                            # clk stopped
+    {"changes": {"pd": [(150 * NS, 0)]}},                 # woke up
+    {"changes": {"rst_cf": [(120 * NS, 0)]}},
+    {"changes": {"cmp_en": [(120 * NS, 1)]}},
+])
+def test_pd_controller_not_settled_fails(tmp_path, controller):
+    pd_tables(tmp_path, 0.35e-6, 0.12e-6, **controller)
+    with pytest.raises(MeasureError):
+        pd(tmp_path)
+
+
+def test_pd_short_run_fails(tmp_path):
+    pd_tables(tmp_path, 0.35e-6, 0.12e-6, stop=150 * NS)
+    with pytest.raises(MeasureError):
+        pd(tmp_path)
+
+
+def test_pd_bad_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        pd(tmp_path)
+    pd_tables(tmp_path, 0.35e-6, 0.12e-6)
+    drop_column(tmp_path / "controller.txt", "v(xctrl.gclk)")
+    with pytest.raises(MeasureError):
+        pd(tmp_path)
+    path = pd_tables(tmp_path, 0.35e-6, 0.12e-6)
+    drop_column(path, "i(vddd)")
+    with pytest.raises(MeasureError):
+        pd(tmp_path)
+    path = pd_tables(tmp_path, 0.35e-6, 0.12e-6)
+    garble(path, 300)
+    with pytest.raises(MeasureError):
+        pd(tmp_path)
 
 
 def test_supply_currents_of_known_value(tmp_path):
@@ -270,17 +326,13 @@ def test_supply_short_run_fails(tmp_path):
     current_table(tmp_path, 520e-6, 3.1e-6, stop=450 * NS)
     with pytest.raises(MeasureError):
         supply(tmp_path)
-    with pytest.raises(MeasureError):
-        pd(tmp_path)
 
 
 def test_supply_bad_tables_fail(tmp_path):
     with pytest.raises(MeasureError):
-        pd(tmp_path)
+        supply(tmp_path)
     path = current_table(tmp_path, 0.35e-6, 0.12e-6)
     drop_column(path, "i(vddd)")
-    with pytest.raises(MeasureError):
-        pd(tmp_path)
     with pytest.raises(MeasureError):
         supply(tmp_path)
     path = current_table(tmp_path, 0.35e-6, 0.12e-6)
@@ -530,7 +582,7 @@ def test_main_fails_on_missing_table(tmp_path, monkeypatch, capsys):
 
 
 def test_main_fails_on_garbled_table(tmp_path, monkeypatch):
-    garble(current_table(tmp_path, 0.35e-6, 0.12e-6), 900)
+    garble(pd_tables(tmp_path, 0.35e-6, 0.12e-6), 300)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["post", "pd"]) == 1
 
