@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 # signoff runs each bench's post step as python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist schematics rtl synth venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots clean
+.PHONY: all netlist schematics rtl synth flow venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots clean
 
 all: netlist rtl synth layout
 
@@ -49,6 +49,11 @@ build/synth/bitco_ctrl.spice: $(RTL) flow/synth.tcl flow/clock_gate_map.v flow/s
 	rm -rf build/synth && mkdir -p build/synth
 	yosys -c flow/synth.tcl -- build/synth > build/synth/yosys.log 2>&1 || { tail -n 20 build/synth/yosys.log; exit 1; }
 	python3 -m flow.spice_netlist build/synth/bitco_ctrl.json $(KIT_SPICE) $@
+
+# FLOW
+# The kit's stock flow on the controller, in a folder of its own; signoff's flow bench runs the same script
+flow:
+	bash flow/run.sh build/flow
 
 # LAYOUT
 # Magic carries on after an error in its script, so the log is searched for one.
