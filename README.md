@@ -46,6 +46,9 @@ only. The bias generator, the capacitor network and the latch are simulated as s
 | `latch` | xschem leaf: StrongARM with SR latch on vddd, clock gated by cmp_en | cells/latch.sch |
 | `bitco_amp`, `bitco` | SPICE tops, with estimated wire loads where nothing is drawn | spice/ |
 | `bitco_ctrl` | SystemVerilog controller, run in ngspice through d_cosim with Icarus | rtl/bitco_ctrl.sv |
+| `bitco_clock_gate` | the controller's latch-based clock gate, mapped to sky130_fd_sc_hd__dlclkp in synthesis | rtl/bitco_clock_gate.sv |
+| `bitco_ctrl` netlist | Yosys onto the kit's typical cells, written as SPICE for the power-down bench | flow/synth.tcl, flow/spice_netlist.py |
+| `bitco_ctrl` layout | the kit's stock OpenROAD flow at 100 MHz, slow and fast corners | flow/run.sh, flow/config.mk, flow/constraint.sdc |
 
 The four schematics are typed out by the scripts in cells/gen/ (`make schematics`), which hold each
 device's size and the reason for it. Sizes come from the kit probes of `python3 sizing/size_ota.py`.
@@ -113,7 +116,8 @@ Two commands cover normal use:
 | `make selftest` | the main job: the whole circuit with its controller at typical, two self-tests and a mission wake-up; prints the count, the pass bit and the error at 100 ns (`system tt: pass=..., count=..., error_pct=...`) |
 | `make test` | the project's tests (measurement code, schematic generators, controller in co-simulation) |
 
-`make` builds the netlists, the drawn core (build/layout/) and the controller, `make layout-png`
+`make` builds the netlists, the drawn core (build/layout/) and the controller, in Icarus and as a SPICE
+netlist of kit cells (build/synth/), `make flow` places and routes the controller (build/flow/), `make layout-png`
 redraws the picture of the core, `make logic` runs the controller's Icarus benches,
 `make signoff` runs the whole sign-off, and `make plots` redraws the figures in doc/img. Longer sweeps
 are `make crossings`, `make offset200` and `make dcgain30`; they write their results, failures included,
@@ -122,7 +126,8 @@ to doc/runs/.
 configuration in signoff/, and prints signoff/pending.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice with its
-Icarus co-simulation library, xschem, Magic, Netgen, KLayout, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Python
+Icarus co-simulation library, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow
+scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the SKY130 kit under `$PDK_ROOT`. Python
 packages are in requirements.txt.
 
 `signoff run signoff/bitco.toml` ends with one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
