@@ -43,6 +43,8 @@ def bit_names(module):
             node = spice_name(name, index, len(port["bits"]))
             if bit in names:
                 raise NetlistError(f"ports {names[bit]} and {node} share one net")
+            if node in RAILS:
+                raise NetlistError(f"port {node} takes the name of a supply")
             names[bit] = node
     taken = set(names.values()) | set(RAILS)
     public = sorted((len(name), name, net["bits"]) for name, net in module["netnames"].items()

@@ -1,4 +1,4 @@
-# One corner of the routed controller in a session of its own, as sign-off times it
+# ROUTED DESIGN AT ONE CORNER
 set corner $::env(BITCO_CORNER)
 set results $::env(RESULTS_DIR)
 

@@ -104,6 +104,13 @@ def test_ports_sharing_a_net_fail(pins):
         write_spice(netlist, "top", pins, "top.json")
 
 
+def test_port_named_as_a_supply_fails(pins):
+    netlist = design(flop())
+    netlist["modules"]["top"]["ports"]["vss"] = port("input", 9)
+    with pytest.raises(NetlistError, match="supply"):
+        write_spice(netlist, "top", pins, "top.json")
+
+
 def test_missing_top_or_cells_fail(pins):
     with pytest.raises(NetlistError):
         write_spice(design(flop()), "other", pins, "top.json")
