@@ -3,14 +3,15 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ota bias scnet latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+RTL := rtl/bitco_ctrl.sv rtl/bitco_clock_gate.sv
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # signoff runs each bench's post step as python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist schematics rtl model venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots datasheet clean
+.PHONY: all netlist schematics rtl synth flow model venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots datasheet clean
 
-all: netlist rtl model layout
+all: netlist rtl synth model layout
 
 netlist: $(NETLISTS)
 
@@ -34,9 +35,25 @@ schematics: venv
 
 rtl: build/ctrl.vvp
 
-build/ctrl.vvp: rtl/bitco_ctrl.sv
+build/ctrl.vvp: $(RTL)
 	@mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $(RTL)
+
+# SYNTHESIS
+# The controller on the kit's typical cells, written as a SPICE subcircuit for the transistor benches
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+synth: build/synth/bitco_ctrl.spice
+
+build/synth/bitco_ctrl.spice: $(RTL) flow/synth.tcl flow/clock_gate_map.v flow/spice_netlist.py
+	rm -rf build/synth && mkdir -p build/synth
+	yosys -c flow/synth.tcl -- build/synth > build/synth/yosys.log 2>&1 || { tail -n 20 build/synth/yosys.log; exit 1; }
+	python3 -m flow.spice_netlist build/synth/bitco_ctrl.json $(KIT_SPICE) $@
+
+# FLOW
+# The kit's stock flow on the controller, in a folder of its own; signoff's flow bench runs the same script
+flow:
+	bash flow/run.sh build/flow
 
 # MODEL
 model: build/model/bitco_ota.osdi

@@ -1,0 +1,148 @@
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPB": "vddd", "VPWR": "vddd"}
+RAILS = ("vddd", "vss")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_pins(text):
+    """Pin order of every subcircuit in a SPICE library, continuation lines joined."""
+    pins = {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].lower() != ".subckt":
+            continue
+        for following in lines[index + 1:]:
+            if not following.startswith("+"):
+                break
+            words += following[1:].split()
+        if len(words) < 3:
+            raise NetlistError(f"subcircuit line without pins: {line}")
+        pins[words[1]] = words[2:]
+    if not pins:
+        raise NetlistError("no subcircuit in the cell library")
+    return pins
+
+
+def bit_names(module):
+    """SPICE node of every bit: the port's name, else a public wire's. Others get _nBIT, which no
+    cleaned public name can be."""
+    names = {}
+    for name, port in module["ports"].items():
+        for index, bit in enumerate(port["bits"]):
+            if not isinstance(bit, int):
+                raise NetlistError(f"port {name} is tied to the constant {bit}")
+            node = spice_name(name, index, len(port["bits"]))
+            if bit in names:
+                raise NetlistError(f"ports {names[bit]} and {node} share one net")
+            if node in RAILS:
+                raise NetlistError(f"port {node} takes the name of a supply")
+            names[bit] = node
+    taken = set(names.values()) | set(RAILS)
+    public = sorted((len(name), name, net["bits"]) for name, net in module["netnames"].items()
+                    if not net.get("hide_name"))
+    for _, name, bits in public:
+        for index, bit in enumerate(bits):
+            node = spice_name(name, index, len(bits))
+            if isinstance(bit, int) and bit not in names and node not in taken:
+                names[bit] = node
+                taken.add(node)
+    return names
+
+
+def spice_name(name, index, width):
+    base = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
+    return f"{base}{index}" if width > 1 else base
+
+
+def node(bit, names):
+    if not isinstance(bit, int):
+        raise NetlistError(f"constant {bit!r} on a cell pin; the netlist needs tie cells")
+    return names.setdefault(bit, f"_n{bit}")
+
+
+def port_order(module):
+    """Subcircuit ports, each vector MSB first, then the supplies."""
+    order = []
+    for name, port in module["ports"].items():
+        width = len(port["bits"])
+        order += [spice_name(name, index, width) for index in reversed(range(width))]
+    return order + list(RAILS)
+
+
+def outputs(modules, kind):
+    """Output pins of a cell as the netlist's own view of its Liberty declares them."""
+    ports = modules.get(kind, {}).get("ports", {})
+    return {pin for pin, port in ports.items() if port.get("direction") == "output"}
+
+
+def instance(number, cell, pins, names, open_outputs):
+    kind = cell.get("type")
+    if kind not in pins:
+        raise NetlistError(f"cell {kind!r} is not in the kit's library")
+    connections = cell.get("connections")
+    if not isinstance(connections, dict):
+        raise NetlistError(f"cell {kind} without connections")
+    signal_pins = [pin for pin in pins[kind] if pin not in SUPPLIES]
+    if not set(connections) <= set(signal_pins) or not set(signal_pins) - set(connections) <= open_outputs:
+        raise NetlistError(f"{kind} connects {sorted(connections)}, the kit's cell has {signal_pins}")
+    nodes = []
+    for pin in pins[kind]:
+        if pin in SUPPLIES:
+            nodes.append(SUPPLIES[pin])
+            continue
+        if pin not in connections:
+            # an unused output, such as a tie cell's other side
+            nodes.append(f"_x{number}_{pin}")
+            continue
+        bits = connections[pin]
+        if not isinstance(bits, list) or len(bits) != 1:
+            raise NetlistError(f"{kind} pin {pin} connects {bits!r}, not one bit")
+        nodes.append(node(bits[0], names))
+    return f"x{number} {' '.join(nodes)} {kind}"
+
+
+def write_spice(design, top, pins, source):
+    modules = design.get("modules") if isinstance(design, dict) else None
+    if not isinstance(modules, dict) or top not in modules:
+        raise NetlistError(f"no module {top} in the netlist")
+    module = modules[top]
+    try:
+        names = bit_names(module)
+        lines = [instance(number, cell, pins, names, outputs(modules, cell.get("type")))
+                 for number, cell in enumerate(module["cells"].values(), start=1)]
+    except (KeyError, TypeError, AttributeError) as error:
+        raise NetlistError(f"malformed netlist ({error!r})") from None
+    if not lines:
+        raise NetlistError(f"module {top} has no cells")
+    header = f"* Generated by flow/spice_netlist.py from {source}; edit the RTL, not this file"
+    return "\n".join([header, f".subckt {top} {' '.join(port_order(module))}", *lines, f".ends {top}", ""])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Writes a Yosys JSON netlist of kit cells as a SPICE subcircuit.")
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("library", type=Path, help="the kit's SPICE library of the standard cells")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--top", default="bitco_ctrl")
+    args = parser.parse_args(argv)
+    try:
+        design = json.loads(args.netlist.read_text())
+        text = write_spice(design, args.top, kit_pins(args.library.read_text()), args.netlist.name)
+    except (OSError, ValueError, NetlistError) as error:
+        print(f"spice_netlist: {error}", file=sys.stderr)
+        return 1
+    args.output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
