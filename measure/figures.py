@@ -116,25 +116,28 @@ def phase_margin(f, loop_gain):
 
 # SERIAL TEST PORT
 
-def decode_frames(t, clk, frame, data, threshold):
-    """(count, pass) of each frame, sampling frame and data just before each rising clock edge."""
+def serial_frames(t, clk, frame, data, threshold):
+    """(launch, bits) of each frame, sampling frame and data just before each rising clock edge.
+    launch is the clock edge after which the frame rose, the one before its first high sample."""
     edges = rising_edges(t, clk, threshold)
     if edges.size < 2:
         raise MeasureError("fewer than two clock edges")
     before = edges - 0.05 * np.median(np.diff(edges))
     framing = np.interp(before, t, frame) > threshold
     bits = (np.interp(before, t, data) > threshold).astype(int)
-    frames, current = [], []
-    for high, bit in zip(framing, bits):
-        if high:
-            current.append(bit)
-        elif current:
-            frames.append(current)
-            current = []
-    if current:
+    if framing[0]:
+        raise MeasureError("the run starts inside a frame")
+    if framing[-1]:
         raise MeasureError("the run ends inside a frame")
+    starts = np.flatnonzero(framing[1:] & ~framing[:-1]) + 1
+    stops = np.flatnonzero(~framing[1:] & framing[:-1]) + 1
+    return [(float(edges[start - 1]), [int(bit) for bit in bits[start:stop]]) for start, stop in zip(starts, stops)]
+
+
+def decode_frames(t, clk, frame, data, threshold):
+    """(count, pass) of each frame: count[7:0] MSB first, then pass."""
     decoded = []
-    for word in frames:
+    for _, word in serial_frames(t, clk, frame, data, threshold):
         if len(word) != 9:
             raise MeasureError(f"frame of {len(word)} bits, not 9")
         decoded.append((int("".join(map(str, word[:8])), 2), word[8]))

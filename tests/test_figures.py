@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.figures import (crossing_time, decode_frames, mean_over, min_slope_gain_db, phase_margin,
+from measure.figures import (crossing_time, decode_frames, mean_over, min_slope_gain_db, phase_margin, serial_frames,
                              settling_time, tian_loop_gain, unity_gain_frequency)
 from measure.waves import MeasureError
 
@@ -184,3 +184,18 @@ def test_decode_short_frame_fails():
     frame[t > t[np.flatnonzero(frame)[-1]] - 10e-9] = 0
     with pytest.raises(MeasureError):
         decode_frames(t, clk, frame, data, 0.9)
+
+
+def test_serial_frames_give_launch_edge_and_every_bit():
+    t, clk, frame, data = serial_wave([(2, 1)])
+    frame[(t > 115e-9) & (t < 125e-9)] = 1.8
+    [(launch, bits)] = serial_frames(t, clk, frame, data, 0.9)
+    assert launch == pytest.approx(25e-9, abs=0.5e-9)
+    assert bits == [0, 0, 0, 0, 0, 0, 1, 0, 1, 0]
+
+
+def test_serial_frames_refuse_a_run_that_starts_in_a_frame():
+    t, clk, frame, data = serial_wave([(2, 1)])
+    frame[t < 6e-9] = 1.8
+    with pytest.raises(MeasureError):
+        serial_frames(t, clk, frame, data, 0.9)
