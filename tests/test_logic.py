@@ -180,6 +180,7 @@ def reset_copy(tmp_path, change=None):
         assert old in source
         source = source.replace(old, new)
     (root / "rtl/bitco_ctrl.sv").write_text(source)
+    shutil.copy(ROOT / "rtl/bitco_clock_gate.sv", root / "rtl/bitco_clock_gate.sv")
     shutil.copy(ROOT / "tb/reset_tb.sv", root / "tb/reset_tb.sv")
     return root
 
