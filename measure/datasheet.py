@@ -25,6 +25,7 @@ OTHER_NETLISTS = {"model.settle_error_pct": "model against {transistors}", "mode
 
 PARAMETERS = {
     "a0": ("differential DC gain", "V/V"),
+    "vos": ("input-referred offset (systematic; the fit has no mismatch)", "V"),
     "gm": ("differential transconductance", "S"),
     "fp2": ("second pole", "Hz"),
     "cin": ("capacitance of each input", "F"),

@@ -16,7 +16,7 @@ from measure.waves import MeasureError, column, read_table
 ROOT = Path(__file__).resolve().parents[1]
 DECK = "benches/logic.sp"
 SETTINGS = "tests/cases/model"
-CASES = ("typical", "slow", "dead")
+CASES = ("typical", "slow", "stuck", "dead")
 CONTROLLER = "build/ctrl.vvp"
 MODEL = "build/model/bitco_ota.osdi"
 KIT_INIT = "sky130A/libs.tech/ngspice/spinit"
@@ -88,10 +88,29 @@ def word_of(count, passed):
 
 # SELF-TESTS OF ONE RUN
 
-def check_run(table, self_tests=SELF_TESTS):
+# WHAT EACH SETTING MUST EXERCISE
+# The expected report of every self-test, computed from the crossing, must be of its setting's kind,
+# or the setting does not test what it is kept for.
+INTENT = {
+    "typical": ("pass", lambda count, passed: passed == 1),
+    "slow": ("a count past 4 within the window, pass 0", lambda count, passed: 4 < count < COUNT_MAX and not passed),
+    "stuck": ("no crossing: count 255, pass 0", lambda count, passed: count == COUNT_MAX and not passed),
+    "dead": ("low before the step: count 0, pass 0", lambda count, passed: count == 0 and not passed),
+}
+
+
+def intent_failures(case, outcomes):
+    """Self-tests whose expected (count, pass) is not of the kind that the setting is kept for."""
+    kind, holds = INTENT[case]
+    return [f"self-test {number}: expected count {count} pass {passed}, but the {case} setting must give {kind}"
+            for number, (count, passed) in enumerate(outcomes, start=1) if not holds(count, passed)]
+
+
+def check_run(table, self_tests=SELF_TESTS, outcomes=None):
     """Failures of the self-tests in one run, and a line on each. Each self-test is a step of sel to
     test positive; its report is the one frame that follows it, launched FRAME_LAUNCH clocks after
-    the step edge, with count and pass as the zero crossing of that step sets them."""
+    the step edge, with count and pass as the zero crossing of that step sets them. The expected
+    (count, pass) of each self-test is appended to `outcomes` when one is given."""
     t = column(table, "time")
     clk = column(table, "v(clk)")
     threshold = clk.max() / 2
@@ -120,6 +139,8 @@ def check_run(table, self_tests=SELF_TESTS):
         delay = crossing_delay(t, vod, step_edge)
         count = expected_count(delay, period)
         passed = expected_pass(read_high, count)
+        if outcomes is not None:
+            outcomes.append((count, passed))
         stop = steps[number] if number < len(steps) else t[-1]
         mine = [(launch, bits) for launch, bits in frames if step < launch < stop]
         crossing = "no crossing" if delay is None else f"crossing {delay * 1e9:.3g} ns"
@@ -253,7 +274,11 @@ def main():
             tables = list(pool.map(lambda case: run_case(case, settings[case], folder, header, netlist), CASES))
         failures = 0
         for case, table in zip(CASES, tables):
-            found, lines = check_run(table)
+            outcomes = []
+            found, lines = check_run(table, outcomes=outcomes)
+            found += intent_failures(case, outcomes)
+            if len(outcomes) != SELF_TESTS:
+                found.append(f"{len(outcomes)} self-tests judged, not {SELF_TESTS}")
             for line in lines + [f"FAIL {text}" for text in found]:
                 print(f"{case} {line}", file=sys.stderr)
             failures += len(found)

@@ -136,6 +136,17 @@ def fit_swing(table, a0):
     return {"swing": float(half), "soft": float((quarter - half) / np.log(3))}
 
 
+def fit_offset(table):
+    """Input-referred offset: minus the gate voltage, both differential, where the output crosses zero."""
+    vid = column(table, "v(ginp)") - column(table, "v(ginn)")
+    vod = column(table, "v(outp)") - column(table, "v(outn)")
+    order = np.argsort(vod)
+    vod, vid = vod[order], vid[order]
+    if not vod[0] < 0 < vod[-1]:
+        raise MeasureError(f"output runs from {vod[0]:.4g} to {vod[-1]:.4g} V, not through zero")
+    return -float(np.interp(0.0, vod, vid))
+
+
 # COMPARISON AND WAKE-UPS
 
 def settle_time(table):
@@ -231,7 +242,9 @@ def main():
     params = fit_ac({load: read_table(folder / f"ac_{load * 1e12:g}p.txt") for load in LOADS})
     params["islew"] = fit_slew(read_table(folder / "slew.txt"), LOADS[0], params["cout"])
     params["tau_wake"] = fit_wake(read_table(folder / "wake.txt"))
-    params.update(fit_swing(read_table(folder / "dc.txt"), params["a0"]))
+    transfer = read_table(folder / "dc.txt")
+    params.update(fit_swing(transfer, params["a0"]))
+    params["vos"] = fit_offset(transfer)
     write_params(folder / "bitco_ota.params", params, f"bitco_ota fitted at {corner} by measure/model.py")
 
     # SETTLING: TRANSISTORS, THEN THE MODEL, IN ONE DECK
@@ -255,7 +268,7 @@ def main():
                "missed_wakeups": len(missed),
                "t_settle_transistors_ns": times["transistors"] * 1e9,
                "t_settle_model_ns": times["model"] * 1e9,
-               "a0_db": 20 * np.log10(params["a0"]), "gm_ms": params["gm"] * 1e3,
+               "a0_db": 20 * np.log10(params["a0"]), "vos_uv": params["vos"] * 1e6, "gm_ms": params["gm"] * 1e3,
                "fp2_mhz": params["fp2"] / 1e6, "cin_ff": params["cin"] * 1e15, "cout_ff": params["cout"] * 1e15,
                "islew_ua": params["islew"] * 1e6, "swing_mv": params["swing"] * 1e3,
                "soft_mv": params["soft"] * 1e3, "tau_wake_ns": params["tau_wake"] * 1e9}

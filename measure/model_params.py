@@ -3,12 +3,13 @@ from pathlib import Path
 from measure.waves import MeasureError
 
 # Parameters of model/bitco_ota.va, in SI units, in the order that the datasheet lists them
-NAMES = ("a0", "gm", "fp2", "cin", "cout", "islew", "swing", "soft", "tau_wake")
+NAMES = ("a0", "vos", "gm", "fp2", "cin", "cout", "islew", "swing", "soft", "tau_wake")
+SIGNED = ("vos",)
 
 
 def read_params(path):
     """Model parameters from a file of `name = value` lines; # starts a comment. Every name of NAMES
-    must be there once, with a finite positive value, and no other name."""
+    must be there once, with a finite value, positive unless it is in SIGNED, and no other name."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -26,8 +27,8 @@ def read_params(path):
             params[name] = float(value)
         except ValueError:
             raise MeasureError(f"{path}:{number}: unreadable value {value!r}") from None
-        if not 0 < params[name] < float("inf"):
-            raise MeasureError(f"{path}:{number}: {name} must be finite and positive")
+        if not abs(params[name]) < float("inf") or (name not in SIGNED and params[name] <= 0):
+            raise MeasureError(f"{path}:{number}: {name} must be finite{'' if name in SIGNED else ' and positive'}")
     missing = [name for name in NAMES if name not in params]
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")

@@ -9,6 +9,7 @@ module bitco_ota(inp, inn, outp, outn, vcm, pd);
 
     // SMALL SIGNAL
     parameter real a0 = 2000 from (1:inf);       // differential DC gain, V/V
+    parameter real vos = 0;                      // input-referred offset, V
     parameter real gm = 1.2e-3 from (0:inf);     // differential transconductance, S
     parameter real fp2 = 1e9 from (0:inf);       // second pole, Hz
     parameter real cin = 0.3e-12 from [0:inf);   // each input to ground, F
@@ -20,6 +21,8 @@ module bitco_ota(inp, inn, outp, outn, vcm, pd);
     parameter real soft = 0.03 from (0:inf);     // excursion over which the gain falls by another e, V
 
     // COMMON MODE, WAKE-UP AND POWER-DOWN
+    // gcm, rclamp, vlogic and vedge are not fitted: they stand for the CMFB and the clamps, whose
+    // strength no judged figure depends on.
     parameter real gcm = 1e-3 from (0:inf);      // common-mode feedback conductance of each output, S
     parameter real tau_wake = 15e-9 from (0:inf); // build-up of the bias after release, s
     parameter real rclamp = 1e3 from (0:inf);    // power-down clamp of each output to vcm, Ohm
@@ -36,9 +39,9 @@ module bitco_ota(inp, inn, outp, outn, vcm, pd);
         I(awake) <+ ddt(tau_wake * V(awake));
         w = V(awake);
 
-        // SECOND POLE
-        // The gate node follows the differential input through the non-dominant pole.
-        I(gate) <+ V(gate) - V(inp, inn);
+        // OFFSET AND SECOND POLE
+        // The gate node follows the differential input and its offset through the non-dominant pole.
+        I(gate) <+ V(gate) - V(inp, inn) - vos;
         I(gate) <+ ddt(V(gate) / (`M_TWO_PI * fp2));
         vid = V(gate);
 

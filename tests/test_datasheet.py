@@ -17,7 +17,7 @@ OTA_GAIN = {"name": "dc_gain", "figure": "otagain.gain_db", "min": 56, "unit": "
 CORNERS = [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27},
            {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -40, "res": "high", "cap": "high"},
            {"name": "ff_hot", "process": "ff", "vdd": 1.98, "temp": 85, "res": "low", "cap": "low"}]
-PARAMS = {"a0": 2000, "gm": 1.2e-3, "fp2": 1e9, "cin": 3e-13, "cout": 4e-13, "islew": 9e-5,
+PARAMS = {"a0": 2000, "vos": 0.0, "gm": 1.2e-3, "fp2": 1e9, "cin": 3e-13, "cout": 4e-13, "islew": 9e-5,
           "swing": 0.3, "soft": 0.03, "tau_wake": 1.5e-8}
 EXTRACTED = "* ota, extracted by Magic"
 

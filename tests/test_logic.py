@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.logic import (COUNT_MAX, FRAME_LAUNCH, assemble, check_run, crossing_delay, expected_count,
+from measure.logic import (COUNT_MAX, FRAME_LAUNCH, assemble, check_run, crossing_delay, expected_count, intent_failures,
                            expected_pass, read_run, reset_unknowns, word_of)
 from measure.waves import MeasureError
 
@@ -200,3 +200,16 @@ def test_reset_test_that_does_not_compile_fails(tmp_path):
     root = reset_copy(tmp_path, ("endmodule", ""))
     with pytest.raises(MeasureError):
         reset_unknowns(tmp_path, root)
+
+
+# SETTINGS' INTENT
+
+def test_each_setting_must_exercise_its_case():
+    assert intent_failures("typical", [(1, 1), (2, 1)]) == []
+    assert intent_failures("slow", [(6, 0), (6, 0)]) == []
+    assert intent_failures("stuck", [(COUNT_MAX, 0), (COUNT_MAX, 0)]) == []
+    assert intent_failures("dead", [(0, 0), (0, 0)]) == []
+    assert len(intent_failures("typical", [(1, 1), (6, 0)])) == 1
+    assert len(intent_failures("slow", [(3, 1), (COUNT_MAX, 0)])) == 2
+    assert len(intent_failures("stuck", [(6, 0), (COUNT_MAX, 0)])) == 1
+    assert len(intent_failures("dead", [(0, 0), (1, 1)])) == 1

@@ -102,6 +102,21 @@ def test_swing_fit_takes_the_nearer_edge_in_both_orders():
         assert fit["soft"] == pytest.approx(0.04, rel=0.1)
 
 
+def test_offset_fit_gives_the_sign_of_the_input_offset():
+    for offset in (2e-4, -2e-4):
+        table = transfer_table(0.3, 0.3)
+        table["v(ginp)"] = table["v(ginp)"] - offset / 2
+        table["v(ginn)"] = table["v(ginn)"] + offset / 2
+        assert model.fit_offset(table) == pytest.approx(offset, rel=1e-3)
+
+
+def test_offset_fit_fails_when_the_output_never_crosses_zero():
+    table = transfer_table(0.3, 0.3)
+    table["v(outp)"] = table["v(outp)"] + 3
+    with pytest.raises(MeasureError):
+        model.fit_offset(table)
+
+
 def test_swing_fit_fails_when_the_gain_never_falls():
     with pytest.raises(MeasureError):
         model.fit_swing(transfer_table(2.0, 2.0), A0)

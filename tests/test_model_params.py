@@ -3,7 +3,7 @@ import pytest
 from measure.model_params import NAMES, instance_line, read_params, write_params
 from measure.waves import MeasureError
 
-TYPICAL = {"a0": 2000, "gm": 1.2e-3, "fp2": 1e9, "cin": 3e-13, "cout": 4e-13, "islew": 9e-5,
+TYPICAL = {"a0": 2000, "vos": -2e-6, "gm": 1.2e-3, "fp2": 1e9, "cin": 3e-13, "cout": 4e-13, "islew": 9e-5,
            "swing": 0.3, "soft": 0.03, "tau_wake": 1.5e-8}
 
 
@@ -28,6 +28,7 @@ def test_instance_line_names_every_parameter():
     lambda text: text.replace("gm = 0.0012", "gm = -0.0012"),
     lambda text: text + "gain = 3\n",
     lambda text: text.replace("gm = 0.0012", "gm 0.0012"),
+    lambda text: text.replace("vos = -2e-06", "vos = nan"),
 ])
 def test_garbled_file_fails(tmp_path, change):
     path = tmp_path / "bitco_ota.params"
@@ -40,3 +41,12 @@ def test_garbled_file_fails(tmp_path, change):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_params(tmp_path / "absent.params")
+
+
+def test_offset_may_be_negative_and_others_may_not(tmp_path):
+    path = tmp_path / "bitco_ota.params"
+    write_params(path, TYPICAL, "fit")
+    assert read_params(path)["vos"] == pytest.approx(-2e-6)
+    path.write_text(path.read_text().replace("a0 = 2000", "a0 = -2000"))
+    with pytest.raises(MeasureError):
+        read_params(path)
