@@ -18,7 +18,9 @@ difference drives the steered share with a current gain of 4.5. A one-shot in th
 charges the bias nodes hard for 26 to 42 ns after power-down is released, with no static current.
 
 The core (`ota`) is drawn by one Magic script and simulated as Magic extracts it, with capacitance
-only. The bias generator, the capacitor network and the latch are simulated as schematics.
+only. The bias generator, the capacitor network and the latch are simulated as schematics. A
+Verilog-A model of the amplifier, fitted at each corner on those transistors, runs the records too
+long for transistors, and the controller is placed and routed by the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -49,6 +51,7 @@ only. The bias generator, the capacitor network and the latch are simulated as s
 | `bitco_clock_gate` | the controller's latch-based clock gate, mapped to sky130_fd_sc_hd__dlclkp in synthesis | rtl/bitco_clock_gate.sv |
 | `bitco_ctrl` netlist | Yosys onto the kit's typical cells, written as SPICE for the power-down bench | flow/synth.tcl, flow/spice_netlist.py |
 | `bitco_ctrl` layout | the kit's stock OpenROAD flow at 100 MHz, slow and fast corners | flow/run.sh, flow/config.mk, flow/constraint.sdc |
+| `bitco_ota` | Verilog-A model of `ota` with its bias and CMFB, fitted at each corner | model/bitco_ota.va, measure/model.py |
 
 The four schematics are typed out by the scripts in cells/gen/ (`make schematics`), which hold each
 device's size and the reason for it. Sizes come from the kit probes of `python3 sizing/size_ota.py`.
@@ -96,8 +99,11 @@ only, and the bias generator, the capacitor network and the latch as schematics.
 the mismatch rows (offset, vocm_mismatch) with 30 samples at tt only. Longer records are in
 doc/runs/: the crossings of the specification's ranges (core extracted; the margins bench on the
 schematic, since it probes devices), and, on the schematic, 200 offset samples and the DC gain of 30
-mismatch samples at ff_hot. Rows that are not built yet are listed in signoff/pending
-with their reasons.
+mismatch samples at ff_hot. The model rows compare the model with the transistors (model_settling)
+and run the model alone (model_wakeups); the logic rows run the controller's RTL around the model,
+and the flow rows the routed controller at the kit's slow and fast cell corners. pd_total includes
+the synthesised controller as kit transistors with its clock running; its margin is small at ff_hot,
+where most of it is the charge that the clock-gating cell's own clock inverters move on every edge.
 
 ![The drawn core](doc/img/layout.png)
 
@@ -118,10 +124,12 @@ Two commands cover normal use:
 | `make selftest` | the main job: the whole circuit with its controller at typical, two self-tests and a mission wake-up; prints the count, the pass bit and the error at 100 ns (`system tt: pass=..., count=..., error_pct=...`) |
 | `make test` | the project's tests (measurement code, schematic generators, controller in co-simulation) |
 
-`make` builds the netlists, the drawn core (build/layout/) and the controller, in Icarus and as a SPICE
+`make` builds the netlists, the drawn core (build/layout/), the model and the controller, in Icarus and as a SPICE
 netlist of kit cells (build/synth/), `make flow` places and routes the controller (build/flow/), `make layout-png`
 redraws the picture of the core, `make logic` runs the controller's Icarus benches,
-`make signoff` runs the whole sign-off, and `make plots` redraws the figures in doc/img. Longer sweeps
+`make signoff` runs the whole sign-off, `make plots` redraws the figures in doc/img, and `make datasheet`
+types out doc/datasheet.md from the sign-off's run folders. `make model` compiles the Verilog-A model;
+its fit and runs are the sign-off's command bench `model`. Longer sweeps
 are `make crossings`, `make offset200` and `make dcgain30`; they write their results, failures included,
 to doc/runs/.
 `.ci/run` installs what it needs, builds everything, runs `make test` and `signoff run` on each
@@ -141,8 +149,8 @@ cell and planted fault that is not built or not met yet, each with its reason.
 model/bitco_ota.va is the Verilog-A model of the amplifier with its bias and CMFB, compiled by
 OpenVAF (`make model`). Each side's output current is the differential transconductance gm/2 times
 the input, limited by tanh to islew, the half tail current. The output conductance gm/a0 sets the
-DC gain; past `swing` from vcm it grows by e every `soft` volts. The input passes through the second
-pole fp2, and cin and cout are the inputs' and outputs' own capacitance. A common-mode conductance
+DC gain; past `swing` from vcm it grows by e every `soft` volts. The input, with the offset vos,
+passes through the second pole fp2, and cin and cout are the inputs' and outputs' own capacitance. A common-mode conductance
 holds the outputs at vcm. Power-down clamps both outputs to vcm; on release a wake state builds up
 with the first-order time constant tau_wake and scales the transconductance and the slew current.
 
@@ -156,6 +164,7 @@ on the transistor blocks that sign-off hands it, the core as extracted:
 | cin | the gates' admittance at 1 MHz |
 | islew | a 0.5 V differential step at the gates: the output's slope between 20% and 60% of its excursion, times each side's capacitance |
 | swing, soft | the DC transfer: the output excursion where the gain has fallen to a half and to a quarter of a0 |
+| vos | the DC transfer: the gate voltage at zero output (the corner runs have no mismatch, so it is near zero) |
 | tau_wake | the supply current after release from power-down: the time it takes to stay within 1%, over ln 100 |
 
 It writes the parameters beside the run (bitco_ota.params), runs the settle bench's sequence twice
@@ -187,8 +196,21 @@ from 1 to 4. The step state is held for 50 clocks, so the settled output can be 
 report is shifted out in the last 9 of them. After every fall of pd and after reset, rst_cf stays
 high for 25 clocks; sel may move one clock after rst_cf falls.
 
+The command bench `logic` (measure/logic.py, benches/logic.sp) runs the controller in d_cosim
+around the model, with the capacitor network and the latch on transistors, through two self-tests
+and a mission wake-up, on four model settings kept in tests/cases/model/: a typical amplifier (pass),
+a slow one (count past 4), one with 0.5 V of offset that never crosses zero (count 255) and one with
+no useful transconductance (low before the step, count 0). It computes each report from the model
+output's own zero crossing in the same run and counts every wrong count, pass bit or frame as a
+failure; it also runs the Icarus reset test tb/reset_tb.sv. The clock gate is mapped to the kit's
+sky130_fd_sc_hd__dlclkp, so that the flow's timing checks its enable, and the flow bench prints the
+worst setup and hold slack of the routed controller at slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) cells with a 5% derate, each corner timed alone, and its routing, DRC and antenna
+violations.
+
 ## Documents
 
+- doc/datasheet.md: the datasheet, typed out from the sign-off run by `make datasheet`.
 - doc/design_review.rst: the faults found in the plan and what covers each.
 - doc/failures/: one note for each design failure found so far, with its cause and fix.
 - doc/runs/: the records of the longer sweeps, with their commands and dates.
