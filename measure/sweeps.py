@@ -196,6 +196,17 @@ def offset200(report):
 
 # DC GAIN UNDER MISMATCH
 
+def figure_value(path, line, match):
+    """The finite number of a `name = value` line that FIGURE_LINE matched."""
+    try:
+        value = float(match.group(2))
+    except ValueError:
+        raise SweepError(f"{path}: unread line {line!r}")
+    if not math.isfinite(value):
+        raise SweepError(f"{path}: {line}")
+    return value
+
+
 def read_figures(path):
     """The `name = value` lines of one run's post.log, every line but blank ones being one."""
     try:
@@ -207,13 +218,7 @@ def read_figures(path):
         match = FIGURE_LINE.match(line)
         if not match or match.group(1) in figures:
             raise SweepError(f"{path}: unread line {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SweepError(f"{path}: unread line {line!r}")
-        if not math.isfinite(value):
-            raise SweepError(f"{path}: {line}")
-        figures[match.group(1)] = value
+        figures[match.group(1)] = figure_value(path, line, match)
     if not figures:
         raise SweepError(f"{path}: no figures")
     return figures
@@ -233,13 +238,7 @@ def read_printed(path, names):
             continue
         if match.group(1) in figures:
             raise SweepError(f"{path}: {match.group(1)} printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SweepError(f"{path}: unread line {line!r}")
-        if not math.isfinite(value):
-            raise SweepError(f"{path}: {line}")
-        figures[match.group(1)] = value
+        figures[match.group(1)] = figure_value(path, line, match)
     return figures
 
 
