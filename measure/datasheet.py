@@ -9,7 +9,7 @@ from pathlib import Path
 from measure.model_params import NAMES, read_params
 from measure.plots import read_record
 from measure.sweeps import commit
-from measure.table import (CORNERS, MAIN, NOTHING, limit_text, netlist, number, read_values, rows, simulated, status,
+from measure.table import (CORNERS, MAIN, NOTHING, limit_text, netlist, number, read_values, row_netlist, rows, simulated, status,
                            worst)
 from measure.waves import MeasureError
 
@@ -17,11 +17,6 @@ CONFIGS = (MAIN, "ota")
 PENDING = Path("signoff/pending")
 PARAMS = "bitco_ota.params"
 NOT_MEASURED = "not measured"
-
-# Figures that come from the model or the controller, by figure or by bench
-OTHER_NETLISTS = {"model.settle_error_pct": "model against {transistors}", "model.*": "model",
-                  "logic.failures": "controller RTL around the model", "logic.*": "controller RTL",
-                  "flow.*": "routed controller"}
 
 PARAMETERS = {
     "a0": ("differential DC gain", "V/V"),
@@ -145,16 +140,6 @@ def spread(row, found):
     if any(corner not in measured for corner in expected):
         return [NOT_MEASURED, typ, NOT_MEASURED]
     return [extreme(found, min), typ, extreme(found, max)]
-
-
-def row_netlist(row, found, run):
-    if not found["corners"]:
-        return "none"
-    bench = row["figure"].split(".")[0]
-    text = OTHER_NETLISTS.get(row["figure"], OTHER_NETLISTS.get(f"{bench}.*"))
-    if text is None:
-        return netlist(row, found, run)
-    return text.format(transistors=simulated(run, bench) or "transistors")
 
 
 def row_status(row, found, reason):

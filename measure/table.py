@@ -5,6 +5,11 @@ from pathlib import Path
 
 from measure.waves import MeasureError
 
+# Figures that come from the model or the controller, by figure or by bench
+OTHER_NETLISTS = {"model.settle_error_pct": "model against {transistors}", "model.*": "model",
+                  "logic.failures": "controller RTL around the model", "logic.*": "controller RTL",
+                  "flow.*": "routed controller"}
+
 MAIN = "bitco"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = "<!-- results: typed out by python3 -m measure.table from a run's values.csv -->"
@@ -107,6 +112,18 @@ def netlist(row, found, run=None):
     return text
 
 
+def row_netlist(row, found, run=None):
+    """The netlist column: the model or the controller for their benches, else what the runs simulated."""
+    if not found["corners"]:
+        return "none"
+    figure = row.get("figure", "")
+    bench = figure.split(".")[0]
+    text = OTHER_NETLISTS.get(figure, OTHER_NETLISTS.get(f"{bench}.*"))
+    if text is None:
+        return netlist(row, found, run)
+    return text.format(transistors=(run is not None and simulated(run, bench)) or "transistors")
+
+
 def table(spec_rows, values, label="", run=None):
     """Rows of the README table, each corner's figure being the worst of its variants."""
     lines = []
@@ -115,7 +132,7 @@ def table(spec_rows, values, label="", run=None):
         cells = [number(worst(row, found["corners"][corner])) if corner in found["corners"] else "not run"
                  for corner in CORNERS]
         lines.append(f"| {label}{row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {netlist(row, found, run)} | {status(row, found)} |")
+                     + f" | {row_netlist(row, found, run)} | {status(row, found)} |")
     return "\n".join(lines)
 
 

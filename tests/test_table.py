@@ -1,6 +1,6 @@
 import pytest
 
-from measure.table import BEGIN, END, insert, read_values, simulated, table
+from measure.table import BEGIN, END, insert, read_values, row_netlist, simulated, table
 from measure.waves import MeasureError
 
 GAIN = {"name": "dc_gain", "min": 56, "unit": "dB"}
@@ -139,3 +139,12 @@ def test_insert_without_markers_fails(tmp_path):
     readme.write_text("# Title\n")
     with pytest.raises(MeasureError):
         insert(readme, "new")
+
+
+def test_model_and_controller_rows_name_what_ran():
+    found = {"corners": {"tt": [1.0]}, "netlists": {"schematic"}}
+    assert row_netlist({"figure": "model.missed_wakeups"}, found) == "model"
+    assert row_netlist({"figure": "model.settle_error_pct"}, found) == "model against transistors"
+    assert row_netlist({"figure": "logic.failures"}, found) == "controller RTL around the model"
+    assert row_netlist({"figure": "flow.setup_slack_ns"}, found) == "routed controller"
+    assert row_netlist({"figure": "dcgain.gain_db"}, found) == "schematic"

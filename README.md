@@ -59,34 +59,34 @@ device's size and the reason for it. Sizes come from the kit probes of `python3 
 ## Results
 
 <!-- results: typed out by python3 -m measure.table from a run's values.csv -->
-Figures from `.ci/run` on a clean clone of commit 8a41170 (2026-12-25).
+Figures from `.ci/run` on a clean clone of commit db6deab (2026-12-25).
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 56 | dB | 65.8 | 66.1 | 60.8 | core extracted | met where run |
+| dc_gain | at least 56 | dB | 65.8 | 66.1 | 60.9 | core extracted | met where run |
 | phase_margin | at least 60 | deg | 86.1 | 92.3 | 85.8 | core extracted | met where run |
-| settling | at most 100 | ns | 31.8 | 29.6 | 34.3 | core extracted | met where run |
-| wakeup | at most 300 | ns | 93.6 | 64.1 | 100 | core extracted | met where run |
+| settling | at most 100 | ns | 31.8 | 29.5 | 34.3 | core extracted | met where run |
+| wakeup | at most 300 | ns | 65.9 | 65.5 | 98 | core extracted | met where run |
 | pd_current | at most 1 | uA | 0.0196 | 0.00311 | 0.159 | core extracted | met where run |
-| offset | at most 3 | mV | 1.2 | not run | not run | core extracted | met where run |
-| supply_current | at most 560 | uA | 280 | not run | not run | core extracted | met where run |
-| function_typical | at most 0.1 | % | 1.2e-05 | not run | not run | core extracted | met where run |
-| function | at most 0.1 | % | 1.2e-05 | 8.84e-06 | 1.53e-05 | core extracted | met where run |
+| offset | at most 3 | mV | 1.02 | not run | not run | core extracted | met where run |
+| supply_current | at most 560 | uA | 281 | not run | not run | core extracted | met where run |
+| function_typical | at most 0.1 | % | 1.23e-05 | not run | not run | core extracted | met where run |
+| function | at most 0.1 | % | 1.23e-05 | 8.95e-06 | 1.56e-05 | core extracted | met where run |
 | selftest | at least 1 |  | 1 | 1 | 1 | core extracted | met where run |
-| cm_phase_margin | at least 60 | deg | 64 | 66.3 | 62.2 | core extracted | met where run |
-| startup | at most 10 | mV | 2.19 | 1.11 | 3.32 | core extracted | met where run |
-| model_settling | at most 15 | % | not run | not run | not run | none | not built |
-| model_wakeups | at most 0 |  | not run | not run | not run | none | not built |
-| logic_bench | at most 0 |  | not run | not run | not run | none | not built |
-| logic_reset | at most 0 |  | not run | not run | not run | none | not built |
-| flow_setup | at least 0 | ns | not run | not run | not run | none | not built |
-| flow_hold | at least 0 | ns | not run | not run | not run | none | not built |
-| flow_violations | at most 0 |  | not run | not run | not run | none | not built |
+| cm_phase_margin | at least 60 | deg | 71.2 | 73.3 | 69.5 | core extracted | met where run |
+| startup | at most 10 | mV | 1.99 | 1.06 | 2.83 | core extracted | met where run |
+| model_settling | at most 15 | % | 0.676 | 0.221 | 0.644 | model against core extracted | met where run |
+| model_wakeups | at most 0 |  | 0 | 0 | 0 | model | met where run |
+| logic_bench | at most 0 |  | 0 | not run | not run | controller RTL around the model | met where run |
+| logic_reset | at most 0 |  | 0 | not run | not run | controller RTL | met where run |
+| flow_setup | at least 0 | ns | 0.303 | not run | not run | routed controller | met where run |
+| flow_hold | at least 0 | ns | 0.156 | not run | not run | routed controller | met where run |
+| flow_violations | at most 0 |  | 0 | not run | not run | routed controller | met where run |
 | ugf | at least 80 | MHz | 92.3 | 103 | 85.2 | core extracted | met where run (stretch) |
-| selftest_timing | at most 1 | clock periods | 0.401 | 0.357 | 0.409 | core extracted | met where run (stretch) |
-| pd_total | at most 1 | uA | 0.0155 | 0.00563 | 0.167 | core extracted | met where run |
-| mission_sample | at most 1 | % | 0.112 | 0.132 | 0.166 | core extracted | met where run |
-| vocm_mismatch | at most 15 | mV | 10.2 | not run | not run | core extracted | met where run |
+| selftest_timing | at most 1 | clock periods | 0.402 | 0.358 | 0.41 | core extracted | met where run (stretch) |
+| pd_total | at most 1 | uA | 0.764 | 0.633 | 0.98 | core extracted | met where run |
+| mission_sample | at most 1 | % | 0.112 | 0.132 | 0.167 | core extracted | met where run |
+| vocm_mismatch | at most 15 | mV | 9.64 | not run | not run | core extracted | met where run |
 | ota dc_gain | at least 56 | dB | 65.8 | 66.1 | 60.5 | core extracted | met where run |
 <!-- end of results -->
 
