@@ -52,6 +52,7 @@ def engineering(value, unit):
 
 
 def parameter_text(name, value):
+    value += 0.0  # a fitted zero may be -0.0
     if name == "a0":
         return f"{value:.4g} ({20 * math.log10(value):.1f} dB)"
     return engineering(value, PARAMETERS[name][1])

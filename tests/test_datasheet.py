@@ -158,6 +158,7 @@ def test_engineering_units():
     assert datasheet.engineering(1.5e-8, "s") == "15 ns"
     assert datasheet.engineering(0.3, "V") == "300 mV"
     assert datasheet.parameter_text("a0", 2000) == "2000 (66.0 dB)"
+    assert datasheet.parameter_text("vos", -0.0) == "0 V"
 
 
 def write_model(folder, corner, params=PARAMS):
