@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from measure.figures import crossing_time, rising_edges, serial_frames
-from measure.model_params import instance_line, read_params
+from measure.model_params import amp_subckt, read_params
+from measure.spice import TIMEOUT, fresh, init_folder, inline, run
 from measure.waves import MeasureError, column, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,10 +20,8 @@ SETTINGS = "tests/cases/model"
 CASES = ("typical", "slow", "stuck", "dead")
 CONTROLLER = "build/ctrl.vvp"
 MODEL = "build/model/bitco_ota.osdi"
-KIT_INIT = "sky130A/libs.tech/ngspice/spinit"
 RUN_TIME = 2700e-9
 WORKERS = 2
-TIMEOUT = 1800
 
 # CONTROLLER TIMING IN CLOCKS FROM THE STEP EDGE
 COUNT_WINDOW = 40
@@ -168,65 +167,27 @@ def check_run(table, self_tests=SELF_TESTS, outcomes=None):
 # DECK
 
 def assemble(deck, root, files):
-    """Deck text with its project includes inlined: names in `files` from there, others from the
-    project's root; kit includes stay. The controller is read as ctrl.vvp in the run folder."""
-    text = []
-    for line in Path(deck).read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            name = words[1].replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
-            if name in files:
-                text.append(assemble(files[name], root, files))
-            elif not Path(name).is_absolute():
-                text.append(assemble(Path(root, name), root, files))
-            else:
-                text.append(f".include {name}")
-        else:
-            text.append(line)
-    return "\n".join(text).replace("$ROOT/" + CONTROLLER, "ctrl.vvp")
-
-
-def amp_text(params):
-    """bitco_amp on the model. The model takes no reference current and senses its own outputs."""
-    card = instance_line("namp", ["ginp", "ginn", "outp", "outn", "vcm", "pd"], "bitco_ota_model", params)
-    return f".subckt bitco_amp vdda vss iref vcm ginp ginn outp outn cmsp cmsn pd\n{card}.ends bitco_amp\n"
-
-
-def fresh(built, sources):
-    built = ROOT / built
-    if not built.is_file():
-        raise MeasureError(f"{built}: no such file; run make all")
-    for source in sorted(ROOT.glob(sources)):
-        if built.stat().st_mtime < source.stat().st_mtime:
-            raise MeasureError(f"{built} is older than {source}; run make all")
-    return built
+    """Deck text with its project includes inlined, the controller read as ctrl.vvp in the run folder."""
+    return inline(deck, root, files).replace("$ROOT/" + CONTROLLER, "ctrl.vvp")
 
 
 def run_case(case, params, folder, header, netlist):
     """Simulates one model setting in folder/case and reads its waves."""
     work = Path(folder, case)
     work.mkdir(parents=True, exist_ok=True)
-    (work / "amp.spice").write_text(amp_text(params))
+    (work / "amp.spice").write_text(amp_subckt(params))
     shutil.copy(fresh(CONTROLLER, "rtl/*.sv"), work / "ctrl.vvp")
     shutil.copy(fresh(MODEL, "model/bitco_ota.va"), work / "bitco_ota.osdi")
-    # the kit's ngspice initialisation, which sets the compatibility mode its models need
-    shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_INIT), work / ".spiceinit")
+    init_folder(work)
     deck = assemble(ROOT / DECK, ROOT, {"header.spice": header, "cells.spice": netlist,
                                         "amp.spice": work / "amp.spice"})
     if "ctrl.vvp" not in deck:
         raise MeasureError(f"{DECK} does not load the controller")
     (work / "logic.sp").write_text(deck + "\n")
-    with open(work / "ngspice.log", "w") as log:
-        try:
-            run = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                                 timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{case}: ngspice ran over {TIMEOUT} s") from None
-    errors = [line for line in (work / "ngspice.log").read_text().splitlines()
-              if re.match(r"\s*error", line, re.I)]
-    if run.returncode != 0 or errors:
-        raise MeasureError(f"{case}: ngspice failed ({errors[0] if errors else f'exit {run.returncode}'}), "
-                           f"see {work / 'ngspice.log'}")
+    try:
+        run(work, "logic.sp", "ngspice.log")
+    except MeasureError as error:
+        raise MeasureError(f"{case}: {error}") from None
     return read_run(work / "logic.txt")
 
 
@@ -248,11 +209,11 @@ def reset_unknowns(folder, root=ROOT):
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise MeasureError(f"reset test does not compile: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=TIMEOUT)
-    Path(folder, "reset_tb.log").write_text(run.stdout + run.stderr)
-    samples = re.findall(r"^samples = (\d+)$", run.stdout, re.M)
-    unknowns = re.findall(r"^reset_unknowns = (\d+)$", run.stdout, re.M)
-    if run.returncode != 0 or len(unknowns) != 1 or len(samples) != 1 or int(samples[0]) == 0:
+    result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=TIMEOUT)
+    Path(folder, "reset_tb.log").write_text(result.stdout + result.stderr)
+    samples = re.findall(r"^samples = (\d+)$", result.stdout, re.M)
+    unknowns = re.findall(r"^reset_unknowns = (\d+)$", result.stdout, re.M)
+    if result.returncode != 0 or len(unknowns) != 1 or len(samples) != 1 or int(samples[0]) == 0:
         raise MeasureError("reset test ended without one reset_unknowns and its samples")
     return int(unknowns[0])
 
@@ -277,8 +238,6 @@ def main():
             outcomes = []
             found, lines = check_run(table, outcomes=outcomes)
             found += intent_failures(case, outcomes)
-            if len(outcomes) != SELF_TESTS:
-                found.append(f"{len(outcomes)} self-tests judged, not {SELF_TESTS}")
             for line in lines + [f"FAIL {text}" for text in found]:
                 print(f"{case} {line}", file=sys.stderr)
             failures += len(found)

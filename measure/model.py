@@ -1,19 +1,20 @@
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure.figures import crossing_time, mean_over, settling_time, unity_crossing, value_at
-from measure.model_params import instance_line, write_params
+from measure.model_params import amp_subckt, instance_line, write_params
 from measure.post import STEP_HOLD, differential, edge_after, report, step_settling
+from measure.spice import fresh, init_folder, inline, run
 from measure.waves import MeasureError, column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-OSDI = ROOT / "build" / "model" / "bitco_ota.osdi"
+SETTLE_DECK = ROOT / "benches" / "settle.sp"
+OSDI = "build/model/bitco_ota.osdi"
 
 # FIT LOADS AND LEVELS
 LOADS = (2e-12, 4e-12)
@@ -211,13 +212,16 @@ def missed_wakeups(table, count=CYCLES):
 
 # RUNS
 
+def settle_deck(files):
+    """The settle bench's deck with the corner's header and cells, its includes inlined from FILES
+    or the project."""
+    title, body = inline(SETTLE_DECK, ROOT, files).split("\n", 1)
+    return f"{title}\n.include header.spice\n.include cells.spice\n{body}\n"
+
+
 def run_deck(folder, name):
     shutil.copy(DECKS / f"{name}.sp", folder / f"{name}.sp")
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or "error:" in text.lower():
-        raise MeasureError(f"ngspice failed on {name}.sp (see {name}.log)")
+    run(folder, f"{name}.sp", f"{name}.log")
 
 
 def main():
@@ -229,9 +233,7 @@ def main():
             shutil.copy(source, folder / name)
     for source in (ROOT / "spice" / "bitco_amp.spice", ROOT / "benches" / "common.spice"):
         shutil.copy(source, folder / source.name)
-    if not OSDI.is_file():
-        raise MeasureError(f"{OSDI}: no such file (make model)")
-    (folder / ".spiceinit").write_text(f"osdi {OSDI}\n")
+    init_folder(folder, fresh(OSDI, "model/bitco_ota.va"))
     # The kit's standard cells that the netlist lacks; those it has are defined twice, identically.
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     (folder / "kit.spice").write_text(f".include {kit}\n")
@@ -247,19 +249,18 @@ def main():
     params["vos"] = fit_offset(transfer)
     write_params(folder / "bitco_ota.params", params, f"bitco_ota fitted at {corner} by measure/model.py")
 
-    # SETTLING: TRANSISTORS, THEN THE MODEL, IN ONE DECK
+    # SETTLING: THE SETTLE BENCH'S DECK ON THE TRANSISTORS, THEN ON THE MODEL
+    (folder / "amp_model.spice").write_text(amp_subckt(params))
     times = {}
-    for variant in ("transistors", "model"):
-        if variant == "transistors":
-            amp = "xamp vdda 0 iref vcm ginp ginn outp outn outp outn pd bitco_amp\n"
-        else:
-            amp = instance_line("namp", ["ginp", "ginn", "outp", "outn", "vcm", "pd"], "bitco_ota_fit", params)
-        (folder / "amp.spice").write_text(f"* amplifier: {variant}\n{amp}")
-        run_deck(folder, "settle")
+    for variant, files in (("transistors", {}), ("model", {"spice/bitco_amp.spice": folder / "amp_model.spice"})):
+        (folder / f"settle_{variant}.sp").write_text(settle_deck(files))
+        run(folder, f"settle_{variant}.sp", f"settle_{variant}.log")
         shutil.move(folder / "settle.txt", folder / f"settle_{variant}.txt")
         times[variant] = settle_time(read_table(folder / f"settle_{variant}.txt"))
 
     # WAKE-UPS ON THE MODEL
+    (folder / "amp.spice").write_text(
+        instance_line("namp", ["ginp", "ginn", "outp", "outn", "vcm", "pd"], "bitco_ota_fit", params))
     (folder / "cycles.spice").write_text("\n".join(cycle_lines(input_levels())) + "\n")
     run_deck(folder, "wakeups")
     missed = missed_wakeups(read_table(folder / "wakeups.txt"))

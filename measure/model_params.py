@@ -44,3 +44,10 @@ def instance_line(name, nodes, model, params):
     """An ngspice .model card for the compiled bitco_ota and one instance of it."""
     values = " ".join(f"{key}={params[key]:.6g}" for key in NAMES)
     return f".model {model} bitco_ota {values}\n{name} {' '.join(nodes)} {model}\n"
+
+
+def amp_subckt(params):
+    """bitco_amp on the model, to stand in the IP's top for the transistor amplifier. The model takes
+    no reference current and senses its own outputs."""
+    card = instance_line("namp", ["ginp", "ginn", "outp", "outn", "vcm", "pd"], "bitco_ota_model", params)
+    return f".subckt bitco_amp vdda vss iref vcm ginp ginn outp outn cmsp cmsn pd\n{card}.ends bitco_amp\n"

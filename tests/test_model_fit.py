@@ -169,3 +169,16 @@ def test_cycle_lines_hold_each_level_through_its_cycle():
     assert vinp.startswith("vinp inp_s 0 pwl(0 0.950000 ")
     assert "1252.0n 0.950000 1252.1n 0.800000" in vinp
     assert "2552.0n 0.800000 2552.1n 0.975000" in vinp
+
+
+def test_settle_deck_is_the_settle_bench_with_the_amplifier_swapped(tmp_path):
+    amp = tmp_path / "amp.spice"
+    amp.write_text(".subckt bitco_amp model stand-in\n.ends bitco_amp\n")
+    transistors = model.settle_deck({}).splitlines()
+    on_model = model.settle_deck({"spice/bitco_amp.spice": amp}).splitlines()
+    assert transistors[:3] == [model.SETTLE_DECK.read_text().splitlines()[0], ".include header.spice",
+                               ".include cells.spice"]
+    assert "xbias vdda vss iref pd vbn_tail vbp_load vbp_cas bias" in transistors
+    assert "xbias vdda vss iref pd vbn_tail vbp_load vbp_cas bias" not in on_model
+    assert ".subckt bitco_amp model stand-in" in on_model
+    assert "wrdata settle.txt v(sel0) v(outp) v(outn)" in on_model

@@ -50,3 +50,11 @@ def test_offset_may_be_negative_and_others_may_not(tmp_path):
     path.write_text(path.read_text().replace("a0 = 2000", "a0 = -2000"))
     with pytest.raises(MeasureError):
         read_params(path)
+
+
+def test_amp_subckt_has_bitco_amp_ports_around_the_model():
+    from measure.model_params import amp_subckt
+    lines = amp_subckt(TYPICAL).splitlines()
+    assert lines[0] == ".subckt bitco_amp vdda vss iref vcm ginp ginn outp outn cmsp cmsn pd"
+    assert lines[2] == "namp ginp ginn outp outn vcm pd bitco_ota_model"
+    assert lines[-1] == ".ends bitco_amp"

@@ -167,9 +167,9 @@ on the transistor blocks that sign-off hands it, the core as extracted:
 | vos | the DC transfer: the gate voltage at zero output (the corner runs have no mismatch, so it is near zero) |
 | tau_wake | the supply current after release from power-down: the time it takes to stay within 1%, over ln 100 |
 
-It writes the parameters beside the run (bitco_ota.params), runs the settle bench's sequence twice
-in one deck, once with the transistor amplifier and once with the model, and prints settle_error_pct,
-the difference of their 0.1% settling times. It then runs the model in a gain-of-two
+It writes the parameters beside the run (bitco_ota.params), runs the settle bench's own deck
+(benches/settle.sp) twice, once as it is and once with `bitco_amp` standing on the model, and prints
+settle_error_pct, the difference of their 0.1% settling times. It then runs the model in a gain-of-two
 switched-capacitor stage (2 pF in and 1 pF feedback per side, the kit's MIM capacitors and native
 switches) through 1000 wake-ups of 1.3 us: 300 ns of wake with the input sampled, the step, and the
 output 100 ns after it compared with its settled value. The input of each cycle comes from a seeded
