@@ -59,7 +59,7 @@ device's size and the reason for it. Sizes come from the kit probes of `python3 
 ## Results
 
 <!-- results: typed out by python3 -m measure.table from a run's values.csv -->
-Figures from `.ci/run` on a clean clone of commit db6deab (2026-12-25).
+Figures from `.ci/run` on a clean clone of commit 2467a06 (2026-12-25).
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Figures from `.ci/run` on a clean clone of commit db6deab (2026-12-25).
 | selftest | at least 1 |  | 1 | 1 | 1 | core extracted | met where run |
 | cm_phase_margin | at least 60 | deg | 71.2 | 73.3 | 69.5 | core extracted | met where run |
 | startup | at most 10 | mV | 1.99 | 1.06 | 2.83 | core extracted | met where run |
-| model_settling | at most 15 | % | 0.676 | 0.221 | 0.644 | model against core extracted | met where run |
+| model_settling | at most 15 | % | 0.679 | 0.215 | 0.648 | model against core extracted | met where run |
 | model_wakeups | at most 0 |  | 0 | 0 | 0 | model | met where run |
 | logic_bench | at most 0 |  | 0 | not run | not run | controller RTL around the model | met where run |
 | logic_reset | at most 0 |  | 0 | not run | not run | controller RTL | met where run |
