@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 # signoff runs each bench's post step as python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist schematics rtl synth flow model venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots datasheet clean
+.PHONY: all netlist rtl synth flow model venv layout layout-png test logic selftest signoff sweeps crossings offset200 dcgain30 plots datasheet clean
 
 all: netlist rtl synth model layout
 
@@ -27,11 +27,6 @@ $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
-
-# SCHEMATICS
-# Kept out of all, which netlists the committed files.
-schematics: venv
-	for cell in $(CELLS); do $(PYTHON) cells/gen/$$cell.py cells/$$cell.sch || exit 1; done
 
 rtl: build/ctrl.vvp
 

@@ -53,8 +53,9 @@ long for transistors, and the controller is placed and routed by the kit's stock
 | `bitco_ctrl` layout | the kit's stock OpenROAD flow at 100 MHz, slow and fast corners | flow/run.sh, flow/config.mk, flow/constraint.sdc |
 | `bitco_ota` | Verilog-A model of `ota` with its bias and CMFB, fitted at each corner | model/bitco_ota.va, measure/model.py |
 
-The four schematics are typed out by the scripts in cells/gen/ (`make schematics`), which hold each
-device's size and the reason for it. Sizes come from the kit probes of `python3 sizing/size_ota.py`.
+The four schematics are the source of the leaves. They are edited in xschem or by hand, and each
+device carries the reason for its size in a text beside it. `make netlist` writes them out as SPICE
+under build/netlist/. Sizes come from the kit probes of `python3 sizing/size_ota.py`.
 
 ## Results
 
@@ -122,7 +123,7 @@ Two commands cover normal use:
 | command | what it does |
 |---|---|
 | `make selftest` | the main job: the whole circuit with its controller at typical, two self-tests and a mission wake-up; prints the count, the pass bit and the error at 100 ns (`system tt: pass=..., count=..., error_pct=...`) |
-| `make test` | the project's tests (measurement code, schematic generators, controller in co-simulation) |
+| `make test` | the project's tests (measurement code, controller in co-simulation) |
 
 `make` builds the netlists, the drawn core (build/layout/), the model and the controller, in Icarus and as a SPICE
 netlist of kit cells (build/synth/), `make flow` places and routes the controller (build/flow/), `make layout-png`
