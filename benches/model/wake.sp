@@ -28,6 +28,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pd) i(vdda)
+* The trapezoidal rule rings on i(vdda) from one step to the next. Above 50 ps the ringing moves
+* tau_wake, or keeps the current outside its 1% band at the end of the run.
 tran 20p 1200n 0 50p
 wrdata wake.txt v(pd) i(vdda)
 .endc

@@ -37,7 +37,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 1n 1300u 0 2n
+* The ceiling only counts in the quiet part of each cycle, since the edges and the settling set
+* shorter steps: from 2 ns to 20 ns, every output at the check stays within 4e-7 of its settled value.
+tran 1n 1300u 0 10n
 let vod = v(outp) - v(outn)
 wrdata wakeups.txt vod
 .endc
