@@ -38,7 +38,8 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
 * The ceiling only counts in the quiet part of each cycle, since the edges and the settling set
-* shorter steps: from 2 ns to 20 ns, every output at the check stays within 4e-7 of its settled value.
+* shorter steps. With 10 ns in place of 2 ns every output at the check moves by under 0.4 uV, against
+* a band of at least 100 uV.
 tran 1n 1300u 0 10n
 let vod = v(outp) - v(outn)
 wrdata wakeups.txt vod
