@@ -37,7 +37,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 1n 1300u 0 2n
+* The ceiling only counts in the quiet part of each cycle, since the edges and the settling set
+* shorter steps. With 10 ns in place of 2 ns every output at the check moves by under 0.4 uV, against
+* a band of at least 100 uV.
+tran 1n 1300u 0 10n
 let vod = v(outp) - v(outn)
 wrdata wakeups.txt vod
 .endc
