@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -23,8 +24,11 @@ OFFSET_ROWS = {"vos_mv": ("input offset", "offset"), "vocm_error_mv": ("output c
 # Device probes need the schematic; every other bench runs on the extracted core, as in sign-off
 SCHEMATIC_BENCHES = ("margins",)
 DCGAIN_SAMPLES = 30
-DCGAIN_CORNER = "ff_hot"
-DCGAIN_RUNS = Path("build/signoff/bitco.sim.dcgain/spec/dcgain")
+DCGAIN_WORKERS = 2
+# The sign-off's hot corner, then the hot low-supply crossings, where the nominal gain is smallest
+DCGAIN_CORNERS = (("ff_hot", BITCO), ("ff_hot_low_supply", CROSSINGS), ("sf_hot_low_supply", CROSSINGS))
+DCGAIN_NAMES = ("gain_db", "vocm_plus_v", "vocm_minus_v")
+DCGAIN_OUT = Path("build/dcgain30")
 OFFSET_SAMPLES = 200
 OFFSET_WORKERS = 2
 OFFSET_RUNS = Path("build/signoff/bitco.sim.offset/spec/offset")
@@ -95,6 +99,11 @@ def commit():
 def stamp():
     """Start time and the sources' commit, for a record's first line."""
     return f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC on {commit()}"
+
+
+def minutes(seconds):
+    whole = round(seconds)
+    return f"{whole // 60} min {whole % 60} s"
 
 
 def shown(values):
@@ -265,6 +274,29 @@ def smallest(samples, name):
     return min(samples, key=lambda number: (samples[number][name], number))
 
 
+def read_netlist(path, cell="ota"):
+    """'extracted' or 'schematic': the netlist of CELL that a run's cells.spice holds, as its label
+    line names it."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SweepError(f"{path}: {error.strerror}")
+    labels = [line for line in text.splitlines() if line.split(",")[0] == f"* {cell}"]
+    if labels == [f"* {cell}"]:
+        return "schematic"
+    if labels == [f"* {cell}, extracted by Magic"]:
+        return "extracted"
+    raise SweepError(f"{path}: {len(labels)} label lines of {cell}{': ' if labels else ''}{'; '.join(labels)}")
+
+
+def read_sample_netlist(runs, corner, count):
+    """The one netlist of the ota that samples 1 to COUNT ran on."""
+    netlists = {read_netlist(runs / f"{corner}_sample_{number}" / "cells.spice") for number in range(1, count + 1)}
+    if len(netlists) != 1:
+        raise SweepError(f"{runs}: the samples ran on the {' and the '.join(sorted(netlists))} ota")
+    return netlists.pop()
+
+
 def dcgain_lines(samples, printed):
     """Smallest gain and its sample's output common mode, checked against the min..max(sigma) of
     the gain that signoff sim PRINTED, then a line for each sample."""
@@ -286,25 +318,64 @@ def dcgain_lines(samples, printed):
     return lines, low["gain_db"] >= bound
 
 
-def dcgain30(report):
-    began = stamp()
-    options = ("--samples", str(DCGAIN_SAMPLES), "-j", str(WORKERS))
-    figures, problems, seconds = simulate(BITCO, "dcgain", DCGAIN_CORNER, *options, spread=True)
-    lines = ["# DC gain under mismatch", "",
-             f"Run on the schematic by `make dcgain30`, started {began}, {seconds / 60:.0f} min: "
-             f"`{' '.join(command_line(BITCO, 'dcgain', DCGAIN_CORNER, *options))}`. "
-             f"Fixed-seed mismatch, {DCGAIN_SAMPLES} samples at {DCGAIN_CORNER}; each sample's figures are "
-             f"read from its post.log under {DCGAIN_RUNS}.", ""]
-    passed = False
+def dcgain_summary(corner, config, netlist, samples, problems, seconds):
+    """One row of the record's table: the smallest gain, its sample, the spread and the status. A
+    corner with problems is failed unless its samples already miss the row."""
+    _, bound = limit("dc_gain")
+    if samples is None:
+        return f"| {corner} | {config} | {netlist or 'unread'} | none read | | | {seconds:.0f} s | failed |"
+    worst = smallest(samples, "gain_db")
+    gains = [sample["gain_db"] for sample in samples.values()]
+    status = "missed" if min(gains) < bound else "failed" if problems else "met"
+    return (f"| {corner} | {config} | {netlist or 'unread'} | {min(gains):.2f} (sample {worst}) | {max(gains):.2f} | "
+            f"{max(gains) - min(gains):.2f} | {seconds:.0f} s | {status} |")
+
+
+def dcgain_corner(corner, config):
+    """One corner's mismatch run on the extracted core: its summary row, its section of the record,
+    whether every sample holds the row, and the problems."""
+    runs = DCGAIN_OUT / corner / "spec" / "dcgain"
+    # a run that stops early must not leave an earlier run's samples to be read
+    shutil.rmtree(DCGAIN_OUT / corner, ignore_errors=True)
+    options = ("--samples", str(DCGAIN_SAMPLES), "-j", str(DCGAIN_WORKERS), "--out", str(DCGAIN_OUT / corner))
+    figures, problems, seconds = simulate(config, "dcgain", corner, *options, spread=True, schematic=False)
+    command = " ".join(command_line(config, "dcgain", corner, *options, schematic=False))
+    lines = [f"## {corner}", "", f"`{command}`, {seconds:.0f} s. Each sample's figures are read from its post.log "
+             f"and its netlist from its cells.spice, under {runs}.", ""]
+    samples, netlist, passed = None, None, False
     try:
-        samples = read_samples(DCGAIN_RUNS, DCGAIN_CORNER, DCGAIN_SAMPLES, ("gain_db", "vocm_plus_v", "vocm_minus_v"))
+        samples = read_samples(runs, corner, DCGAIN_SAMPLES, DCGAIN_NAMES)
+        netlist = read_sample_netlist(runs, corner, DCGAIN_SAMPLES)
+        if netlist != "extracted":
+            problems.append(f"the samples ran on the {netlist} ota, not the extracted one")
         table, passed = dcgain_lines(samples, figures.get("gain_db", []))
-        lines += table + [""]
+        lines += table
     except SweepError as error:
         problems.append(str(error))
-    lines.append(f"Problems: {'; '.join(problems) or 'none'}.")
-    Path(report).write_text("\n".join(lines) + "\n")
-    return passed and not problems
+    lines += ["", f"Problems at {corner}: {'; '.join(problems) or 'none'}.", ""]
+    return dcgain_summary(corner, config, netlist, samples, problems, seconds), lines, passed, problems
+
+
+def dcgain30(report):
+    began = stamp()
+    start = time.monotonic()
+    _, bound = limit("dc_gain")
+    results = [dcgain_corner(corner, config) for corner, config in DCGAIN_CORNERS]
+    corners = ", ".join(corner for corner, _ in DCGAIN_CORNERS)
+    lines = ["# DC gain under mismatch", "",
+             f"Run by `make dcgain30`, started {began}, {minutes(time.monotonic() - start)} in all. "
+             f"Fixed-seed mismatch, {DCGAIN_SAMPLES} samples at each of {corners}, one corner after another "
+             f"with {DCGAIN_WORKERS} samples at once. The ota is simulated as Magic extracts it, with capacitance "
+             f"only, as the row dc_gain judges it, and the other blocks as schematics. ff_hot is a corner of "
+             f"{BITCO}, the others are crossings of {CROSSINGS}; both give the dcgain bench the same deck. Every "
+             f"sample must hold the row dc_gain (at least {bound:g} dB).", "",
+             "| corner | configuration | ota netlist | smallest gain (dB) | largest gain (dB) | spread (dB) | "
+             "time | row |", "|---|---|---|---|---|---|---|---|"]
+    lines += [summary for summary, _, _, _ in results] + [""]
+    for _, section, _, _ in results:
+        lines += section
+    Path(report).write_text("\n".join(lines).rstrip("\n") + "\n")
+    return all(passed and not problems for _, _, passed, problems in results)
 
 
 def main(argv):

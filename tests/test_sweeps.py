@@ -1,8 +1,11 @@
 import pytest
 
+import measure.sweeps
+
 from measure.plots import read_samples as read_samples_file
-from measure.sweeps import (SweepError, check_spread, dcgain_lines, limit, offset_lines, parse_run, read_figures,
-                            read_printed, read_samples, smallest, write_samples)
+from measure.sweeps import (SweepError, check_spread, dcgain_lines, dcgain_summary, limit, minutes, offset_lines,
+                            parse_run, read_figures, read_netlist, read_printed, read_sample_netlist, read_samples,
+                            smallest, write_samples)
 
 NAMES = ("gain_db", "vocm_plus_v", "vocm_minus_v")
 
@@ -242,6 +245,133 @@ def test_garbled_or_short_post_log_fails(tmp_path, text):
     (tmp_path / "ff_hot_sample_3" / "post.log").write_text(text)
     with pytest.raises(SweepError):
         read_samples(tmp_path, "ff_hot", 3, NAMES)
+
+
+def cells_spice(label):
+    return (f"* The cells of bench dcgain\n{label}\n.subckt ota vdda vss vcm ginp ginn outp outn\n.ends ota\n"
+            "* bias\n.subckt bias vdda vss\n.ends bias\n")
+
+
+@pytest.mark.parametrize("label, netlist", [("* ota, extracted by Magic", "extracted"), ("* ota", "schematic")])
+def test_netlist_from_the_label_line(tmp_path, label, netlist):
+    (tmp_path / "cells.spice").write_text(cells_spice(label))
+    assert read_netlist(tmp_path / "cells.spice") == netlist
+
+
+@pytest.mark.parametrize("text", ["", cells_spice("* otagain"), cells_spice("* ota, extracted by Netgen"),
+                                  cells_spice("* ota") + "* ota, extracted by Magic\n"])
+def test_missing_or_unknown_netlist_label_fails(tmp_path, text):
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(SweepError):
+        read_netlist(tmp_path / "cells.spice")
+
+
+def test_missing_cells_file_fails(tmp_path):
+    with pytest.raises(SweepError):
+        read_netlist(tmp_path / "cells.spice")
+
+
+def sample_netlists(runs, labels, corner="sf_hot_low_supply"):
+    for number, label in enumerate(labels, start=1):
+        folder = runs / f"{corner}_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(cells_spice(label))
+
+
+def test_samples_on_one_netlist(tmp_path):
+    sample_netlists(tmp_path, ["* ota, extracted by Magic"] * 3)
+    assert read_sample_netlist(tmp_path, "sf_hot_low_supply", 3) == "extracted"
+
+
+@pytest.mark.parametrize("labels", [["* ota, extracted by Magic", "* ota"], ["* ota", "* ota, extracted by Magic"],
+                                    ["* ota, extracted by Magic"]])
+def test_samples_on_mixed_or_missing_netlists_fail(tmp_path, labels):
+    sample_netlists(tmp_path, labels)
+    with pytest.raises(SweepError):
+        read_sample_netlist(tmp_path, "sf_hot_low_supply", 2)
+
+
+def summary_samples(gains):
+    return {number: {"gain_db": gain} for number, gain in enumerate(gains, start=1)}
+
+
+def test_summary_of_known_samples():
+    row = dcgain_summary("sf_hot_low_supply", "sweeps/crossings.toml", "extracted", summary_samples((57.5, 56.25, 58.0)),
+                         [], 39.6)
+    assert row == "| sf_hot_low_supply | sweeps/crossings.toml | extracted | 56.25 (sample 2) | 58.00 | 1.75 | 40 s | met |"
+
+
+@pytest.mark.parametrize("gains, worst", [((55.9, 57.0), "55.90 (sample 1)"), ((57.0, 55.9), "55.90 (sample 2)")])
+def test_summary_under_the_row_is_missed(gains, worst):
+    row = dcgain_summary("ff_hot", "signoff/bitco.toml", "extracted", summary_samples(gains), [], 40)
+    assert f"| {worst} | 57.00 | 1.10 |" in row
+    assert row.endswith("| missed |")
+
+
+def test_summary_with_problems_is_not_met():
+    row = dcgain_summary("ff_hot", "signoff/bitco.toml", "schematic", summary_samples((58.0, 59.0)),
+                         ["the samples ran on the schematic ota, not the extracted one"], 40)
+    assert row.endswith("| failed |")
+    assert dcgain_summary("ff_hot", "signoff/bitco.toml", None, None, ["no folders"], 3).endswith(
+        "| unread | none read | | | 3 s | failed |")
+
+
+def fake_simulate(gains):
+    """A stand-in for signoff sim that writes the sample folders of GAINS[corner], an empty tuple
+    for a run that wrote none, and prints their spread."""
+    def simulate(config, bench, corner, *options, spread=False, schematic=True):
+        runs = measure.sweeps.DCGAIN_OUT / corner / "spec" / "dcgain"
+        for number, gain in enumerate(gains[corner], start=1):
+            write_sample(runs, number, post_log(gain, 0.88, 0.87), corner)
+            (runs / f"{corner}_sample_{number}" / "cells.spice").write_text(cells_spice("* ota, extracted by Magic"))
+        if not gains[corner]:
+            return {}, ["no mismatch figures of dcgain", "exit 1: crashed"], 2.0
+        return {"gain_db": [min(gains[corner]), max(gains[corner]), 0.5]}, [], 40.0
+    return simulate
+
+
+def sweep_with(monkeypatch, tmp_path, gains):
+    monkeypatch.setattr(measure.sweeps, "DCGAIN_OUT", tmp_path / "runs")
+    monkeypatch.setattr(measure.sweeps, "DCGAIN_SAMPLES", 3)
+    monkeypatch.setattr(measure.sweeps, "simulate", fake_simulate(gains))
+    monkeypatch.setattr(measure.sweeps, "stamp", lambda: "2026-12-26 10:00 UTC on commit 0000000")
+    passed = measure.sweeps.dcgain30(tmp_path / "record.md")
+    return passed, (tmp_path / "record.md").read_text()
+
+
+def test_record_of_three_corners(monkeypatch, tmp_path):
+    passed, record = sweep_with(monkeypatch, tmp_path, {"ff_hot": (59.0, 60.0, 61.0), "ff_hot_low_supply": (58.0, 57.5, 59.0),
+                                                        "sf_hot_low_supply": (57.0, 56.5, 56.0)})
+    assert passed
+    assert "| sf_hot_low_supply | sweeps/crossings.toml | extracted | 56.00 (sample 3) | 57.00 | 1.00 | 40 s | met |" in record
+    assert "| ff_hot | signoff/bitco.toml | extracted | 59.00 (sample 1) | 61.00 | 2.00 | 40 s | met |" in record
+    assert "--corner ff_hot_low_supply --samples 3 -j 2 --out" in record
+    assert "--schematic" not in record
+    assert record.count("Problems at ") == 3 and "Problems at ff_hot: none." in record
+
+
+@pytest.mark.parametrize("gains", [{"ff_hot": (59.0, 60.0, 61.0), "ff_hot_low_supply": (58.0, 55.9, 59.0),
+                                    "sf_hot_low_supply": (57.0, 56.5, 56.0)},
+                                   {"ff_hot": (59.0, 60.0, 61.0), "ff_hot_low_supply": (58.0, 57.9, 59.0),
+                                    "sf_hot_low_supply": ()}])
+def test_record_of_a_missed_or_failed_corner(monkeypatch, tmp_path, gains):
+    passed, record = sweep_with(monkeypatch, tmp_path, gains)
+    assert not passed
+    assert record.count("| met |") == 2
+    assert "| missed |" in record or "| sf_hot_low_supply | sweeps/crossings.toml | unread | none read |" in record
+
+
+def test_stale_samples_are_not_read(monkeypatch, tmp_path):
+    sample_netlists(tmp_path / "runs" / "sf_hot_low_supply" / "spec" / "dcgain", ["* ota, extracted by Magic"] * 3)
+    passed, record = sweep_with(monkeypatch, tmp_path, {"ff_hot": (59.0, 60.0, 61.0), "ff_hot_low_supply": (58.0, 57.9, 59.0),
+                                                        "sf_hot_low_supply": ()})
+    assert not passed
+    assert "0 sample folders" in record
+
+
+@pytest.mark.parametrize("seconds, text", [(59.6, "1 min 0 s"), (412.2, "6 min 52 s"), (3, "0 min 3 s")])
+def test_minutes_of_known_times(seconds, text):
+    assert minutes(seconds) == text
 
 
 def test_read_figures_of_known_log(tmp_path):
