@@ -8,10 +8,10 @@ vsup_ref sup_ref 0 {vdd}
 vpd pd 0 0
 
 * SIGNAL INPUTS
-* The swept source sets vinp - 0.9 V; the bench-aid VCVS mirrors it about 0.9 V onto vinn,
+* The ramped source sets vinp - 0.9 V; the bench-aid VCVS mirrors it about 0.9 V onto vinn,
 * so the input common mode stays put.
 vcen_src vcen 0 0.9
-vinp_src vinp_s vcen 0
+vinp_src vinp_s vcen pwl(0 -0.25 1 0.25)
 einn vinn_s vcen vcen vinp_s 1
 rinp vinp_s vinp 100
 rinn vinn_s vinn 100
@@ -39,10 +39,13 @@ set wr_vecnames
 save v(ginp) v(ginn) v(outp) v(outn)
 
 * SWEEP
+* A ramp over 1 s in place of a dc sweep, as in the dcgain bench, because in the kit's compatibility
+* mode the dc sweep steps gmin from scratch at every point. The ramp is quasi-static, and interp
+* writes the 2.5 mV grid of the sweep it replaces.
 * The gates move by the output over the gain, about 3 uV per point, so the solve is held
 * far tighter than that.
-option reltol=1e-6 vntol=1e-9
-dc vinp_src -0.25 0.25 2.5m
+option reltol=1e-6 vntol=1e-9 interp
+tran 5m 1 0 5m
 wrdata otagain.txt v(ginp) v(ginn) v(outp) v(outn)
 .endc
 .end
