@@ -31,14 +31,17 @@ vinn_src vinn_s 0 0.8
 rinn vinn_s vinn 100
 
 .option reltol=1e-4
+* KLU, faster than ngspice's default Sparse 1.3 here, at the same tolerances
+.option klu
 
 .control
 pre_osdi bitco_ota.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(sel1) v(sel0) v(outp) v(outn) v(st_frame) v(st_sdo) v(cmp)
-tran 20p 2700n 0 50p
-wrdata logic.txt v(clk) v(sel1) v(sel0) v(outp) v(outn) v(st_frame) v(st_sdo) v(cmp)
+save v(clk) v(sel1) v(sel0) v(outp) v(outn) v(st_frame) v(st_sdo)
+* Steps of up to 200 ps, as in the transistor bench of the whole circuit
+tran 20p 2700n 0 200p
+wrdata logic.txt v(clk) v(sel1) v(sel0) v(outp) v(outn) v(st_frame) v(st_sdo)
 .endc
 .end

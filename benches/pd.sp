@@ -40,6 +40,9 @@ xdut vdda vddd 0 iref vcm vinp vinn vrefp vrefn outp outn pd rst_cf sel1 sel0 cl
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* KLU, faster than ngspice's default Sparse 1.3 here, at the same tolerances
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -31,13 +31,19 @@ rinp vin_s vinp 100
 rinn vin_s vinn 100
 
 .csparam stop = {ramp + 1.5u}
+* Steps of up to a thousandth of the ramp, so that each step moves the supplies by 2 mV at most (1 ns
+* on the 1 us ramp, 100 ns on the 100 us one). Past the ramp the clock's edges set the step.
+.csparam step = {ramp / 1000}
+
+* KLU, faster than ngspice's default Sparse 1.3 here, at the same tolerances
+.option klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 100p $&stop 0 1n
+tran 100p $&stop 0 $&step
 wrdata startup.txt v(outp) v(outn)
 .endc
 .end

@@ -7,6 +7,9 @@ bitco supply current, amplifier active
 
 vpd pd_s 0 0
 
+* KLU, faster than ngspice's default Sparse 1.3 here, at the same tolerances
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

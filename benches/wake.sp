@@ -38,13 +38,16 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .option reltol=1e-4
+* KLU, faster than ngspice's default Sparse 1.3 here, at the same tolerances
+.option klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(outp) v(outn) v(xdut.xamp.vbn_tail) v(xdut.xamp.vbp_load) v(xdut.xamp.vbp_cas) v(xdut.xamp.xota.vcasn) v(xdut.xamp.xota.cg)
-tran 20p 1200n 0 50p
+* Steps of up to 100 ps move the wake-up time by under 0.1 ns from 50 ps steps.
+tran 20p 1200n 0 100p
 wrdata wake.txt v(pd) v(outp) v(outn) v(xdut.xamp.vbn_tail) v(xdut.xamp.vbp_load) v(xdut.xamp.vbp_cas) v(xdut.xamp.xota.vcasn) v(xdut.xamp.xota.cg)
 .endc
 .end
