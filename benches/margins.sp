@@ -53,6 +53,11 @@ rdc_feedback_n outn ginp 1g
 rdc_input_p vinp ginn 1g
 rdc_input_n vinn ginp 1g
 
+* SWEEP GRID
+* Bench aid. A breakpoint on every 2.5 mV of the ramp, so that each written point is a solved one
+* and not a line that interp draws between two solver steps.
+vgrid grid 0 pwl(0 0 5m 0) r=0
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -16,7 +16,6 @@ DECKS = ROOT / "benches" / "model"
 SETTLE_DECK = ROOT / "benches" / "settle.sp"
 # The settle bench holds its step to 20 ps. Steps of up to 200 ps move both settling times by under
 # 10 ps at tt, ss_cold and ff_hot, about the spread between 20, 50 and 100 ps, in a tenth of the time.
-SETTLE_MAX_STEP = "200p"
 OSDI = "build/model/bitco_ota.osdi"
 
 # FIT LOADS AND LEVELS
@@ -217,14 +216,8 @@ def missed_wakeups(table, count=CYCLES):
 
 def settle_deck(files):
     """The settle bench's deck with the corner's header and cells, its includes inlined from FILES
-    or the project, and its largest time step SETTLE_MAX_STEP."""
+    or the project."""
     title, body = inline(SETTLE_DECK, ROOT, files).split("\n", 1)
-    lines = body.split("\n")
-    runs = [number for number, line in enumerate(lines) if line.split()[:1] == ["tran"]]
-    if len(runs) != 1 or len(lines[runs[0]].split()) != 5:
-        raise MeasureError(f"{SETTLE_DECK}: not one tran line of step, stop, start and largest step")
-    lines[runs[0]] = " ".join(lines[runs[0]].split()[:4] + [SETTLE_MAX_STEP])
-    body = "\n".join(lines)
     return f"{title}\n.include header.spice\n.include cells.spice\n{body}\n"
 
 

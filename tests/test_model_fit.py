@@ -184,19 +184,3 @@ def test_settle_deck_is_the_settle_bench_with_the_amplifier_swapped(tmp_path):
     assert "wrdata settle.txt v(sel0) v(outp) v(outn)" in on_model
 
 
-def test_settle_deck_raises_only_the_largest_step():
-    def runs(text):
-        return [line.split() for line in text.splitlines() if line.split()[:1] == ["tran"]]
-    bench = runs(model.SETTLE_DECK.read_text())
-    assert len(bench) == 1
-    assert runs(model.settle_deck({})) == [bench[0][:4] + [model.SETTLE_MAX_STEP]]
-    assert model.SETTLE_MAX_STEP == "200p"
-
-
-def test_settle_deck_fails_without_one_full_tran_line(tmp_path, monkeypatch):
-    deck = tmp_path / "settle.sp"
-    monkeypatch.setattr(model, "SETTLE_DECK", deck)
-    for control in ("op", "tran 20p 1000n", "tran 20p 1000n 0 20p\ntran 20p 1000n 0 20p"):
-        deck.write_text(f"settle\nr1 a 0 1k\n.control\n{control}\n.endc\n.end\n")
-        with pytest.raises(MeasureError):
-            model.settle_deck({})

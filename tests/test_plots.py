@@ -48,7 +48,7 @@ def test_transfer_plot_of_a_known_transfer(tmp_path, monkeypatch):
     vid = np.linspace(-250e-6, 250e-6, 201)
     vod = 0.6 * np.tanh(2000 * vid / 0.6)
     target = bench_run(tmp_path, monkeypatch, "dcgain", "dcgain.txt",
-                       {"v-sweep": vid, "v(ginp)": 0.9 + vid / 2, "v(ginn)": 0.9 - vid / 2,
+                       {"time": np.linspace(0, 1, 201), "v(ginp)": 0.9 + vid / 2, "v(ginn)": 0.9 - vid / 2,
                         "v(outp)": 0.9 + vod / 2, "v(outn)": 0.9 - vod / 2})
     run = plots.transfer(target, "commit abc1234")
     assert (target / "transfer.png").stat().st_size > 1000
@@ -59,7 +59,7 @@ def test_transfer_plot_of_a_known_transfer(tmp_path, monkeypatch):
 def test_transfer_plot_of_a_falling_transfer_fails(tmp_path, monkeypatch):
     vid = np.linspace(-250e-6, 250e-6, 201)
     target = bench_run(tmp_path, monkeypatch, "dcgain", "dcgain.txt",
-                       {"v-sweep": vid, "v(ginp)": 0.9 + vid / 2, "v(ginn)": 0.9 - vid / 2,
+                       {"time": np.linspace(0, 1, 201), "v(ginp)": 0.9 + vid / 2, "v(ginn)": 0.9 - vid / 2,
                         "v(outp)": 0.9 - 1000 * vid, "v(outn)": 0.9 + 1000 * vid})
     with pytest.raises(MeasureError):
         plots.transfer(target, "commit abc1234")
