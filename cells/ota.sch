@@ -49,22 +49,22 @@ C {lab_pin.sym} 20 830 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l33 lab=vss}
 T {tail, 18 reference units: 190 uA, V_DSAT 0.11-0.13 V} 90 810 0 0 0.2 0.2 {}
 T {NMOS CASCODES} 0 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3 L=0.75 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l34 lab=outn}
 C {lab_pin.sym} -20 200 0 1 {name=l35 lab=vcasn}
 C {lab_pin.sym} 20 230 0 1 {name=l36 lab=xn}
 C {lab_pin.sym} 20 200 0 1 {name=l37 lab=vss}
-T {cascode, 90 uA near weak inversion: V_DSAT 0.12 V ff 85 C; L 1 for g_m r_o 140} 90 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M4 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode, 90 uA near weak inversion: V_DSAT 94 mV sf and ff 85 C for the low output edge; g_m r_o 122} 90 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M4 L=0.75 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l38 lab=outp}
 C {lab_pin.sym} 1480 200 0 1 {name=l39 lab=vcasn}
 C {lab_pin.sym} 1520 230 0 1 {name=l40 lab=xp}
 C {lab_pin.sym} 1520 200 0 1 {name=l41 lab=vss}
-T {cascode, 90 uA near weak inversion: V_DSAT 0.12 V ff 85 C; L 1 for g_m r_o 140} 1590 210 0 0 0.2 0.2 {}
+T {cascode, 90 uA near weak inversion: V_DSAT 94 mV sf and ff 85 C for the low output edge; g_m r_o 122} 1590 210 0 0 0.2 0.2 {}
 T {ADAPTIVE CASCODE BIAS} 3250 140 0 0 0.25 0.25 {}
 T {M10 stands on the common source, so vcasn moves with it and the pair keeps} 3250 170 0 0 0.2 0.2 {}
 T {V_DS1 = V_GS10 - V_GS3 = V_DSAT1 + 50 mV whatever the input common mode and corner} 3250 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3250 400 0 0 {name=M10 L=1 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3250 400 0 0 {name=M10 L=1 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3270 370 0 1 {name=l42 lab=vcasn}
 C {lab_pin.sym} 3230 400 0 1 {name=l43 lab=vcasn}
 C {lab_pin.sym} 3270 430 0 1 {name=l44 lab=cs}

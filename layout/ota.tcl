@@ -191,22 +191,23 @@ foreach {name x0 x1} {pairdl -15.84 -15.15 pairdr 15.15 15.84} {
 ring p -15.84 2.55 15.84 14.6
 
 # NMOS CASCODES
-# ABBA units of four fingers, M3 outside, gates on vcasn. The output
-# tracks run the full width on both sides for equal loads.
-foreach {name x} {M3a -8.775 M4a -2.925 M4b 2.925 M3b 8.775} {
-    mos $name nfet_01v8 10 1 4 $x 20.25 top
-    gate $name 25.525 {0 1 2 3}
+# ABBA units of six fingers, M3 outside, gates on vcasn. The output
+# tracks run the full width on both sides for equal loads. The row is wider
+# than the pair, so it reaches left past the pair's ring, clamps outside.
+foreach {name x} {M3a -12.555 M4a -5.625 M4b 1.305 M3b 8.235} {
+    mos $name nfet_01v8 10 0.75 6 $x 20.25 top
+    gate $name 25.525 [span 0 5]
 }
-track 25.525 -9.42 8.13
+track 25.525 -13.075 7.715
 foreach {name s d} {M3a 16.0 24.0 M3b 16.0 24.0 M4a 16.6 24.6 M4b 16.6 24.6} {
-    sd $name $s {1 3}
-    sd $name $d {0 2 4}
+    sd $name $s {1 3 5}
+    sd $name $d {0 2 4 6}
 }
-foreach y {16.0 16.6} {track $y -10.065 10.065}
-foreach y {24.0 24.6} {track $y -11.355 11.355}
+foreach y {16.0 16.6} {track $y -14.635 10.315}
+foreach y {24.0 24.6} {track $y -15.675 11.355}
 foreach x {-5.5 5.5} {trunk $x {11.8 16.0}}
 foreach x {-1.5 1.5} {trunk $x {12.5 16.6}}
-ring p -15.84 14.6 12.1 26.2
+ring p -18.8 14.6 12.1 26.2
 
 # TAIL AND REPLICA SINK
 # One diffusion of 3.2/0.5 units on vbn_tail, symmetric about its centre: an
@@ -243,12 +244,12 @@ trunk 14.7 {0.65 4.6}
 # LEVEL SHIFTER AND ITS FEED
 # M10 is a diode on cs beside the pair, in a ring of its own, fed by M11 at
 # the load's density; MCL3 clamps vcasn to vdda in power-down.
-mos M10 nfet_01v8 1.15 1 1 -17.175 6.0 top
+mos M10 nfet_01v8 1.4 1 1 -17.175 5.875 top
 tie M10 {0} {0}
 gate M10 6.85 {0}
 sd M10 5.8 {1}
 track 5.8 -16.53 -12.48
-ring p -18.51 2.55 -15.84 14.6
+ring p -18.8 2.55 -15.84 14.6
 mos M11 pfet_01v8 10 1 1 -15.625 56.05 bottom
 gate M11 50.73 {0}
 sd M11 52.75 {0}
@@ -257,7 +258,7 @@ mos MCL3 pfet_01v8 1 0.15 1 -13.3 56.05 bottom
 gate MCL3 54.7 {0}
 sd MCL3 58.35 {0}
 drop MCL3 61.75 {1}
-track 25.525 -17.4 -9.42
+track 25.525 -17.4 -13.075
 track 6.85 -17.175 -17.4
 track 52.75 -16.27 -17.4
 track 58.35 -13.52 -17.4
@@ -490,18 +491,18 @@ foreach {name x d} {MCP1 -11.8 29.6 MCP2 -13.1 29.0} {
     sd $name $d {0}
     sd $name 31.5 {1}
 }
-foreach {name x d} {MCN1 -12.4 24.6 MCN2 -13.5 24.0} {
+foreach {name x d} {MCN1 -16.72 24.6 MCN2 -17.82 24.0} {
     mos $name nfet_01v8_lvt 4 0.15 1 $x 21.0 bottom
     gate $name 18.725 {0}
     sd $name $d {0}
     sd $name 23.4 {1}
 }
-track 24.0 -13.72 -11.355
-track 24.6 -12.62 -11.355
+track 24.0 -18.04 -15.675
+track 24.6 -16.94 -15.675
 track 29.0 -13.42 -10.715
 track 29.6 -12.12 -10.715
 track 0.525 -14.3 -18.1
-track 18.725 -12.4 -18.1
+track 18.725 -16.72 -18.1
 track 55.23 -17.28 -18.1
 trunk -18.1 {0.525 2.55 18.725 55.23}
 track -1.2 -14.52 -18.8
@@ -511,7 +512,7 @@ track 54.7 -18.8 23.06
 trunk -18.8 {-1.2 28.08 54.7 57.75}
 
 # BIAS TRUNKS
-track 23.4 -16.0 13.0
+track 23.4 -17.6 13.0
 track 31.5 -11.48 -16.0
 trunk -16.0 {23.4 31.5}
 

@@ -5,13 +5,18 @@ from pathlib import Path
 
 import numpy as np
 
-LIB = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LIB = PDK_ROOT + "/sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_INIT = Path(PDK_ROOT, "sky130A/libs.tech/ngspice/spinit")
+
+# The probes fix every V_DS, so supply and passives drop out: ff_hot stands for
+# ff_hot_low_supply too.
+CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85), "sf_hot_low_supply": ("sf", 85)}
 
 # DEVICES AT THEIR WORKING POINTS
 # name: model, W, L, nf, drain current, |V_DS|, |V_SB|
 DEVICES = {
-    "M1": ("nfet_01v8_lvt", 48, 0.75, 4, 45e-6, 0.15, 0.29),
+    "M1": ("nfet_01v8_lvt", 48, 0.75, 6, 45e-6, 0.15, 0.29),
     "M3": ("nfet_01v8", 80, 1, 8, 90e-6, 0.45, 0.45),
     "M5": ("pfet_01v8", 80, 1, 8, 77e-6, 0.25, 0),
     "M7": ("pfet_01v8_lvt", 160, 1, 16, 90e-6, 0.3, 0.25),
@@ -44,7 +49,14 @@ def probe(devices, corner):
                   f"wrdata {table} " + " ".join(saves), ".endc", ".end"]
         deck = Path(run) / "probe.sp"
         deck.write_text("\n".join(lines) + "\n")
-        subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, check=True)
+
+        # Without the kit's compatibility mode ngspice bins a device on its total width, not
+        # on W/nf, and picks another model bin for every device with fingers.
+        Path(run, ".spiceinit").write_text(KIT_INIT.read_text())
+        result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=run, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        if result.returncode != 0 or "Compatibility modes selected: hs" not in log:
+            raise RuntimeError(f"probe at {corner}: ngspice failed or ran without the kit's compatibility mode\n{log[-2000:]}")
         data = np.loadtxt(table)
     curves = []
     for i in range(len(devices)):
