@@ -7,4 +7,5 @@ with no wiring at all on those nets (`make crossings` of 2026-12-25 on commit c6
 
 Fix: sweeps/crossings.toml gives the core its layout key, as signoff/bitco.toml does, and every bench
 of the crossings runs on the extracted core except margins, which probes devices and needs the
-schematic. The DC records offset200 and dcgain30 stay on the schematic and say so.
+schematic. The DC record offset200 stays on the schematic and says so. dcgain30 runs on the
+extracted core, at ff_hot and at the two hot low-supply crossings, as the row dc_gain judges it.
