@@ -17,11 +17,11 @@ CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85), "sf_h
 # name: model, W, L, nf, drain current, |V_DS|, |V_SB|
 DEVICES = {
     "M1": ("nfet_01v8_lvt", 48, 0.75, 6, 45e-6, 0.15, 0.29),
-    "M3": ("nfet_01v8", 80, 1, 8, 90e-6, 0.45, 0.45),
+    "M3": ("nfet_01v8", 120, 0.75, 12, 90e-6, 0.45, 0.45),
     "M5": ("pfet_01v8", 80, 1, 8, 77e-6, 0.25, 0),
     "M7": ("pfet_01v8_lvt", 160, 1, 16, 90e-6, 0.3, 0.25),
     "M9": ("nfet_01v8", 3.2, 0.5, 1, 10.5e-6, 0.25, 0),
-    "M10": ("nfet_01v8", 1.15, 1, 1, 10.5e-6, 0.9, 0.29),
+    "M10": ("nfet_01v8", 1.4, 1, 1, 10.5e-6, 0.9, 0.29),
     "MC": ("nfet_05v0_nvt", 2.4, 3.4, 1, 5e-6, 1.1, 0.42),
     "M7X": ("pfet_01v8_lvt", 4, 1, 1, 20e-6, 0.9, 0),
 }
@@ -79,7 +79,8 @@ def main():
         curves = probe([DEVICES[n] for n in names], corner)
         points[corner] = {n: at_current(c, DEVICES[n][4]) for n, c in zip(names, curves)}
 
-    print("device  size (W/L nf)       figure" + "".join(f"{c:>10}" for c in CORNERS))
+    width = max(len(c) for c in CORNERS) + 2
+    print("device  size (W/L nf)       figure" + " " * 22 + "".join(f"{c:>{width}}" for c in CORNERS))
     rows = [
         ("M1", "g_m a side (mS)", lambda p: 2e3 * p["M1"]["gm"]),
         ("M1", "V_GS1, cs = 0.9 - V_GS1", lambda p: p["M1"]["vgs"]),
@@ -99,7 +100,7 @@ def main():
     for name, label, figure in rows:
         model, w, l, nf = DEVICES[name][:4]
         size = f"{w:g}/{l:g} nf={nf}"
-        print(f"{name:7s} {size:19s} {label:28s}" + "".join(f"{figure(points[c]):10.3f}" for c in CORNERS))
+        print(f"{name:7s} {size:19s} {label:28s}" + "".join(f"{figure(points[c]):{width}.3f}" for c in CORNERS))
 
 
 if __name__ == "__main__":

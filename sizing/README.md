@@ -1,1 +1,1 @@
-Run `python3 sizing/size_ota.py` to print the kit probe figures at tt, ss -40 C and ff 85 C behind the device sizes of cells/ota.sch and cells/bias.sch.
+Run `python3 sizing/size_ota.py` to print the kit probe figures at tt, ss -40 C, ff 85 C and sf 85 C (the sf_hot_low_supply crossing) behind the device sizes of cells/ota.sch and cells/bias.sch.
