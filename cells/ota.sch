@@ -69,7 +69,7 @@ C {lab_pin.sym} 3270 370 0 1 {name=l42 lab=vcasn}
 C {lab_pin.sym} 3230 400 0 1 {name=l43 lab=vcasn}
 C {lab_pin.sym} 3270 430 0 1 {name=l44 lab=cs}
 C {lab_pin.sym} 3270 400 0 1 {name=l45 lab=vss}
-T {level shifter, 10 uA: V_GS10 = V_GS3 + V_DSAT1 + 50 mV (55-75 mV over corners)} 3340 410 0 0 0.2 0.2 {}
+T {level shifter, 10 uA: V_GS10 = V_GS3 + V_DSAT1 + 50 mV (M1 margin 63-79 mV at the crossings); follows M3's size} 3340 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3250 0 0 0 {name=M11 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3270 30 0 1 {name=l46 lab=vcasn}
 C {lab_pin.sym} 3230 0 0 1 {name=l47 lab=vbp_load}

@@ -193,7 +193,8 @@ ring p -15.84 2.55 15.84 14.6
 # NMOS CASCODES
 # ABBA units of six fingers, M3 outside, gates on vcasn. The output
 # tracks run the full width on both sides for equal loads. The row is wider
-# than the pair, so it reaches left past the pair's ring, clamps outside.
+# than the pair's and reaches past its ring on the left, where the output
+# clamps stand.
 foreach {name x} {M3a -12.555 M4a -5.625 M4b 1.305 M3b 8.235} {
     mos $name nfet_01v8 10 0.75 6 $x 20.25 top
     gate $name 25.525 [span 0 5]
