@@ -18,6 +18,7 @@ CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85), "sf_h
 DEVICES = {
     "M1": ("nfet_01v8_lvt", 48, 0.75, 6, 45e-6, 0.15, 0.29),
     "M3": ("nfet_01v8", 120, 0.75, 12, 90e-6, 0.45, 0.45),
+    "M3E": ("nfet_01v8", 120, 0.75, 12, 90e-6, 0.25, 0.45),  # M3 at the low output edge
     "M5": ("pfet_01v8", 80, 1, 8, 77e-6, 0.25, 0),
     "M7": ("pfet_01v8_lvt", 160, 1, 16, 90e-6, 0.3, 0.25),
     "M9": ("nfet_01v8", 3.2, 0.5, 1, 10.5e-6, 0.25, 0),
@@ -87,6 +88,8 @@ def main():
         ("M1", "V_DSAT1", lambda p: p["M1"]["vdsat"]),
         ("M3", "V_DSAT3 (<= 0.12)", lambda p: p["M3"]["vdsat"]),
         ("M3", "g_m r_o", lambda p: p["M3"]["gm"] / p["M3"]["gds"]),
+        ("M3E", "V_DSAT3, V_DS3 0.25", lambda p: p["M3E"]["vdsat"]),
+        ("M3E", "g_m r_o, V_DS3 0.25", lambda p: p["M3E"]["gm"] / p["M3E"]["gds"]),
         ("M10", "V_GS10 - V_GS3 - V_DSAT1", lambda p: p["M10"]["vgs"] - p["M3"]["vgs"] - p["M1"]["vdsat"]),
         ("M5", "V_DSAT5", lambda p: p["M5"]["vdsat"]),
         ("M7", "V_DSAT7", lambda p: p["M7"]["vdsat"]),
