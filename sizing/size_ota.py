@@ -52,7 +52,7 @@ def probe(devices, corner):
         deck.write_text("\n".join(lines) + "\n")
 
         # Without the kit's compatibility mode ngspice bins a device on its total width, not
-        # on W/nf, and picks another model bin for every device with fingers.
+        # on W/nf, and can pick another model bin for a device with fingers.
         Path(run, ".spiceinit").write_text(KIT_INIT.read_text())
         result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=run, capture_output=True, text=True)
         log = result.stdout + result.stderr
