@@ -1,132 +1,132 @@
 # DC gain under mismatch
 
-Run by `make dcgain30`, started 2026-12-26 03:07 UTC on commit d331690, 2 min 32 s in all. Fixed-seed mismatch, 30 samples at each of ff_hot, ff_hot_low_supply, sf_hot_low_supply, one corner after another with 2 samples at once. The ota is simulated as Magic extracts it, with capacitance only, as the row dc_gain judges it, and the other blocks as schematics. ff_hot is a corner of signoff/bitco.toml, the others are crossings of sweeps/crossings.toml; both give the dcgain bench the same deck. Every sample must hold the row dc_gain (at least 56 dB).
+Run by `make dcgain30`, started 2026-12-26 05:01 UTC on commit 76b38fe, 2 min 25 s in all. Fixed-seed mismatch, 30 samples at each of ff_hot, ff_hot_low_supply, sf_hot_low_supply, one corner after another with 2 samples at once. The ota is simulated as Magic extracts it, with capacitance only, as the row dc_gain judges it, and the other blocks as schematics. ff_hot is a corner of signoff/bitco.toml, the others are crossings of sweeps/crossings.toml; both give the dcgain bench the same deck. Every sample must hold the row dc_gain (at least 56 dB).
 
 | corner | configuration | ota netlist | smallest gain (dB) | largest gain (dB) | spread (dB) | time | row |
 |---|---|---|---|---|---|---|---|
-| ff_hot | signoff/bitco.toml | extracted | 59.51 (sample 3) | 62.20 | 2.69 | 53 s | met |
-| ff_hot_low_supply | sweeps/crossings.toml | extracted | 57.60 (sample 7) | 59.12 | 1.51 | 49 s | met |
-| sf_hot_low_supply | sweeps/crossings.toml | extracted | 55.99 (sample 16) | 58.11 | 2.12 | 50 s | missed |
+| ff_hot | signoff/bitco.toml | extracted | 61.57 (sample 5) | 63.78 | 2.22 | 55 s | met |
+| ff_hot_low_supply | sweeps/crossings.toml | extracted | 59.03 (sample 25) | 60.35 | 1.32 | 45 s | met |
+| sf_hot_low_supply | sweeps/crossings.toml | extracted | 58.27 (sample 5) | 59.55 | 1.28 | 44 s | met |
 
 ## ff_hot
 
-`signoff sim signoff/bitco.toml dcgain --corner ff_hot --samples 30 -j 2 --out build/dcgain30/ff_hot`, 53 s. Each sample's figures are read from its post.log and its netlist from its cells.spice, under build/dcgain30/ff_hot/spec/dcgain.
+`signoff sim signoff/bitco.toml dcgain --corner ff_hot --samples 30 -j 2 --out build/dcgain30/ff_hot`, 55 s. Each sample's figures are read from its post.log and its netlist from its cells.spice, under build/dcgain30/ff_hot/spec/dcgain.
 
-Smallest gain 59.51 dB in sample 3 (row dc_gain, at least 56 dB); its output common mode 0.8806 V at +0.4 V and 0.8884 V at -0.4 V differential output. Gain over the samples 59.51 to 62.20 dB, sigma 0.70 dB.
+Smallest gain 61.57 dB in sample 5 (row dc_gain, at least 56 dB); its output common mode 0.8820 V at +0.4 V and 0.8768 V at -0.4 V differential output. Gain over the samples 61.57 to 63.78 dB, sigma 0.53 dB.
 
 | sample | gain_db | vocm_plus_v (V) | vocm_minus_v (V) |
 |---|---|---|---|
-| 1 | 61.173 | 0.9045 | 0.9039 |
-| 2 | 60.638 | 0.8956 | 0.8966 |
-| 3 | 59.509 | 0.8806 | 0.8884 |
-| 4 | 61.107 | 0.9012 | 0.8989 |
-| 5 | 61.027 | 0.8994 | 0.8960 |
-| 6 | 60.193 | 0.8904 | 0.8896 |
-| 7 | 60.252 | 0.8932 | 0.8945 |
-| 8 | 61.246 | 0.9091 | 0.9152 |
-| 9 | 60.465 | 0.8923 | 0.8974 |
-| 10 | 61.319 | 0.8966 | 0.9010 |
-| 11 | 60.997 | 0.8995 | 0.9048 |
-| 12 | 61.316 | 0.9072 | 0.9044 |
-| 13 | 60.405 | 0.8955 | 0.8902 |
-| 14 | 60.734 | 0.8982 | 0.8945 |
-| 15 | 60.843 | 0.8942 | 0.8993 |
-| 16 | 59.590 | 0.8827 | 0.8839 |
-| 17 | 60.795 | 0.8964 | 0.9003 |
-| 18 | 59.903 | 0.8808 | 0.8783 |
-| 19 | 60.086 | 0.8817 | 0.8828 |
-| 20 | 60.819 | 0.8885 | 0.8989 |
-| 21 | 61.494 | 0.9052 | 0.9069 |
-| 22 | 61.851 | 0.9122 | 0.9107 |
-| 23 | 60.354 | 0.8938 | 0.8997 |
-| 24 | 62.204 | 0.9208 | 0.9201 |
-| 25 | 60.148 | 0.8934 | 0.8940 |
-| 26 | 61.312 | 0.9078 | 0.9095 |
-| 27 | 62.180 | 0.9182 | 0.9166 |
-| 28 | 61.217 | 0.9030 | 0.9047 |
-| 29 | 60.357 | 0.8930 | 0.8902 |
-| 30 | 59.702 | 0.8771 | 0.8759 |
+| 1 | 62.198 | 0.8878 | 0.8864 |
+| 2 | 62.214 | 0.8868 | 0.8898 |
+| 3 | 62.611 | 0.8951 | 0.8933 |
+| 4 | 62.715 | 0.8962 | 0.9042 |
+| 5 | 61.566 | 0.8820 | 0.8768 |
+| 6 | 62.973 | 0.9032 | 0.8989 |
+| 7 | 62.276 | 0.8854 | 0.8930 |
+| 8 | 63.031 | 0.9055 | 0.9101 |
+| 9 | 62.505 | 0.8902 | 0.8880 |
+| 10 | 61.965 | 0.8843 | 0.8803 |
+| 11 | 62.624 | 0.8924 | 0.8957 |
+| 12 | 62.782 | 0.9006 | 0.9023 |
+| 13 | 63.351 | 0.9068 | 0.9105 |
+| 14 | 63.054 | 0.9008 | 0.8993 |
+| 15 | 62.747 | 0.8954 | 0.8974 |
+| 16 | 62.200 | 0.8951 | 0.8864 |
+| 17 | 62.513 | 0.8862 | 0.8905 |
+| 18 | 62.599 | 0.8926 | 0.8966 |
+| 19 | 61.908 | 0.8800 | 0.8806 |
+| 20 | 63.114 | 0.9022 | 0.8987 |
+| 21 | 62.912 | 0.8993 | 0.9009 |
+| 22 | 62.887 | 0.8912 | 0.8933 |
+| 23 | 62.201 | 0.8862 | 0.8862 |
+| 24 | 63.782 | 0.9208 | 0.9202 |
+| 25 | 62.739 | 0.9111 | 0.9062 |
+| 26 | 63.314 | 0.9147 | 0.9154 |
+| 27 | 63.344 | 0.9059 | 0.9049 |
+| 28 | 63.492 | 0.9140 | 0.9122 |
+| 29 | 61.843 | 0.8807 | 0.8851 |
+| 30 | 62.713 | 0.9024 | 0.9049 |
 
 Problems at ff_hot: none.
 
 ## ff_hot_low_supply
 
-`signoff sim sweeps/crossings.toml dcgain --corner ff_hot_low_supply --samples 30 -j 2 --out build/dcgain30/ff_hot_low_supply`, 49 s. Each sample's figures are read from its post.log and its netlist from its cells.spice, under build/dcgain30/ff_hot_low_supply/spec/dcgain.
+`signoff sim sweeps/crossings.toml dcgain --corner ff_hot_low_supply --samples 30 -j 2 --out build/dcgain30/ff_hot_low_supply`, 45 s. Each sample's figures are read from its post.log and its netlist from its cells.spice, under build/dcgain30/ff_hot_low_supply/spec/dcgain.
 
-Smallest gain 57.60 dB in sample 7 (row dc_gain, at least 56 dB); its output common mode 0.8903 V at +0.4 V and 0.8916 V at -0.4 V differential output. Gain over the samples 57.60 to 59.12 dB, sigma 0.38 dB.
+Smallest gain 59.03 dB in sample 25 (row dc_gain, at least 56 dB); its output common mode 0.9093 V at +0.4 V and 0.9044 V at -0.4 V differential output. Gain over the samples 59.03 to 60.35 dB, sigma 0.28 dB.
 
 | sample | gain_db | vocm_plus_v (V) | vocm_minus_v (V) |
 |---|---|---|---|
-| 1 | 58.464 | 0.9034 | 0.9028 |
-| 2 | 58.258 | 0.8925 | 0.8936 |
-| 3 | 57.819 | 0.8783 | 0.8861 |
-| 4 | 58.643 | 0.8989 | 0.8966 |
-| 5 | 58.791 | 0.8969 | 0.8935 |
-| 6 | 58.261 | 0.8881 | 0.8873 |
-| 7 | 57.605 | 0.8903 | 0.8916 |
-| 8 | 58.240 | 0.9070 | 0.9131 |
-| 9 | 58.401 | 0.8898 | 0.8949 |
-| 10 | 58.786 | 0.8948 | 0.8991 |
-| 11 | 58.502 | 0.8981 | 0.9034 |
-| 12 | 58.858 | 0.9054 | 0.9026 |
-| 13 | 58.216 | 0.8916 | 0.8862 |
-| 14 | 58.540 | 0.8952 | 0.8915 |
-| 15 | 58.761 | 0.8922 | 0.8972 |
-| 16 | 57.805 | 0.8797 | 0.8809 |
-| 17 | 58.303 | 0.8940 | 0.8979 |
-| 18 | 58.345 | 0.8780 | 0.8755 |
-| 19 | 58.200 | 0.8778 | 0.8789 |
-| 20 | 58.798 | 0.8867 | 0.8971 |
-| 21 | 59.118 | 0.9037 | 0.9054 |
-| 22 | 58.777 | 0.9108 | 0.9093 |
-| 23 | 58.068 | 0.8919 | 0.8977 |
-| 24 | 58.803 | 0.9198 | 0.9191 |
-| 25 | 57.662 | 0.8914 | 0.8921 |
-| 26 | 58.620 | 0.9059 | 0.9076 |
-| 27 | 58.853 | 0.9172 | 0.9156 |
-| 28 | 58.571 | 0.9006 | 0.9022 |
-| 29 | 58.197 | 0.8902 | 0.8874 |
-| 30 | 58.180 | 0.8744 | 0.8732 |
+| 1 | 59.641 | 0.8845 | 0.8831 |
+| 2 | 59.652 | 0.8834 | 0.8865 |
+| 3 | 59.779 | 0.8931 | 0.8913 |
+| 4 | 59.890 | 0.8945 | 0.9025 |
+| 5 | 59.609 | 0.8792 | 0.8741 |
+| 6 | 60.054 | 0.9012 | 0.8969 |
+| 7 | 59.490 | 0.8821 | 0.8897 |
+| 8 | 59.706 | 0.9040 | 0.9085 |
+| 9 | 60.040 | 0.8880 | 0.8859 |
+| 10 | 59.762 | 0.8813 | 0.8773 |
+| 11 | 59.717 | 0.8902 | 0.8935 |
+| 12 | 59.936 | 0.8989 | 0.9006 |
+| 13 | 59.873 | 0.9054 | 0.9091 |
+| 14 | 60.132 | 0.8985 | 0.8970 |
+| 15 | 60.177 | 0.8930 | 0.8950 |
+| 16 | 59.688 | 0.8926 | 0.8839 |
+| 17 | 59.723 | 0.8844 | 0.8886 |
+| 18 | 60.224 | 0.8908 | 0.8948 |
+| 19 | 59.764 | 0.8771 | 0.8777 |
+| 20 | 60.341 | 0.9003 | 0.8969 |
+| 21 | 60.222 | 0.8969 | 0.8986 |
+| 22 | 60.355 | 0.8895 | 0.8916 |
+| 23 | 59.649 | 0.8838 | 0.8837 |
+| 24 | 59.806 | 0.9197 | 0.9191 |
+| 25 | 59.034 | 0.9093 | 0.9044 |
+| 26 | 59.852 | 0.9133 | 0.9140 |
+| 27 | 60.051 | 0.9051 | 0.9041 |
+| 28 | 59.818 | 0.9127 | 0.9108 |
+| 29 | 59.568 | 0.8770 | 0.8814 |
+| 30 | 59.978 | 0.9003 | 0.9027 |
 
 Problems at ff_hot_low_supply: none.
 
 ## sf_hot_low_supply
 
-`signoff sim sweeps/crossings.toml dcgain --corner sf_hot_low_supply --samples 30 -j 2 --out build/dcgain30/sf_hot_low_supply`, 50 s. Each sample's figures are read from its post.log and its netlist from its cells.spice, under build/dcgain30/sf_hot_low_supply/spec/dcgain.
+`signoff sim sweeps/crossings.toml dcgain --corner sf_hot_low_supply --samples 30 -j 2 --out build/dcgain30/sf_hot_low_supply`, 44 s. Each sample's figures are read from its post.log and its netlist from its cells.spice, under build/dcgain30/sf_hot_low_supply/spec/dcgain.
 
-Smallest gain 55.99 dB in sample 16 (row dc_gain, at least 56 dB); its output common mode 0.8741 V at +0.4 V and 0.8752 V at -0.4 V differential output. Gain over the samples 55.99 to 58.11 dB, sigma 0.56 dB.
+Smallest gain 58.27 dB in sample 5 (row dc_gain, at least 56 dB); its output common mode 0.8735 V at +0.4 V and 0.8685 V at -0.4 V differential output. Gain over the samples 58.27 to 59.55 dB, sigma 0.35 dB.
 
 | sample | gain_db | vocm_plus_v (V) | vocm_minus_v (V) |
 |---|---|---|---|
-| 1 | 57.189 | 0.8979 | 0.8974 |
-| 2 | 56.825 | 0.8865 | 0.8875 |
-| 3 | 56.101 | 0.8728 | 0.8804 |
-| 4 | 57.441 | 0.8928 | 0.8906 |
-| 5 | 57.379 | 0.8909 | 0.8876 |
-| 6 | 56.525 | 0.8826 | 0.8817 |
-| 7 | 56.405 | 0.8842 | 0.8855 |
-| 8 | 57.215 | 0.9016 | 0.9074 |
-| 9 | 56.738 | 0.8843 | 0.8892 |
-| 10 | 57.511 | 0.8896 | 0.8938 |
-| 11 | 57.260 | 0.8931 | 0.8982 |
-| 12 | 57.519 | 0.9000 | 0.8972 |
-| 13 | 56.777 | 0.8844 | 0.8792 |
-| 14 | 57.072 | 0.8891 | 0.8855 |
-| 15 | 57.488 | 0.8869 | 0.8918 |
-| 16 | 55.989 | 0.8741 | 0.8752 |
-| 17 | 57.025 | 0.8886 | 0.8924 |
-| 18 | 56.535 | 0.8721 | 0.8697 |
-| 19 | 56.456 | 0.8711 | 0.8722 |
-| 20 | 57.111 | 0.8814 | 0.8915 |
-| 21 | 57.668 | 0.8989 | 0.9006 |
-| 22 | 58.080 | 0.9052 | 0.9036 |
-| 23 | 56.839 | 0.8869 | 0.8926 |
-| 24 | 57.838 | 0.9149 | 0.9142 |
-| 25 | 56.312 | 0.8861 | 0.8867 |
-| 26 | 57.283 | 0.9002 | 0.9019 |
-| 27 | 58.109 | 0.9126 | 0.9110 |
-| 28 | 57.363 | 0.8948 | 0.8963 |
-| 29 | 56.688 | 0.8840 | 0.8813 |
-| 30 | 56.312 | 0.8682 | 0.8671 |
+| 1 | 58.490 | 0.8778 | 0.8765 |
+| 2 | 58.717 | 0.8772 | 0.8802 |
+| 3 | 58.880 | 0.8876 | 0.8859 |
+| 4 | 59.052 | 0.8891 | 0.8969 |
+| 5 | 58.269 | 0.8735 | 0.8685 |
+| 6 | 59.182 | 0.8956 | 0.8915 |
+| 7 | 58.577 | 0.8757 | 0.8832 |
+| 8 | 59.031 | 0.8991 | 0.9036 |
+| 9 | 58.939 | 0.8827 | 0.8806 |
+| 10 | 58.888 | 0.8754 | 0.8716 |
+| 11 | 58.915 | 0.8847 | 0.8880 |
+| 12 | 59.064 | 0.8937 | 0.8954 |
+| 13 | 59.337 | 0.9005 | 0.9041 |
+| 14 | 59.420 | 0.8927 | 0.8912 |
+| 15 | 59.342 | 0.8877 | 0.8896 |
+| 16 | 58.764 | 0.8870 | 0.8787 |
+| 17 | 58.658 | 0.8796 | 0.8837 |
+| 18 | 59.132 | 0.8853 | 0.8892 |
+| 19 | 58.478 | 0.8712 | 0.8719 |
+| 20 | 59.271 | 0.8950 | 0.8917 |
+| 21 | 59.170 | 0.8919 | 0.8935 |
+| 22 | 59.545 | 0.8849 | 0.8869 |
+| 23 | 58.491 | 0.8783 | 0.8783 |
+| 24 | 59.376 | 0.9146 | 0.9140 |
+| 25 | 58.561 | 0.9040 | 0.8992 |
+| 26 | 59.062 | 0.9080 | 0.9086 |
+| 27 | 59.486 | 0.9009 | 0.8999 |
+| 28 | 59.230 | 0.9072 | 0.9054 |
+| 29 | 58.388 | 0.8703 | 0.8746 |
+| 30 | 59.067 | 0.8947 | 0.8970 |
 
 Problems at sf_hot_low_supply: none.
