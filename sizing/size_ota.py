@@ -5,18 +5,24 @@ from pathlib import Path
 
 import numpy as np
 
-LIB = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LIB = PDK_ROOT + "/sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_INIT = Path(PDK_ROOT, "sky130A/libs.tech/ngspice/spinit")
+
+# The probes fix every V_DS, so supply and passives drop out: ff_hot stands for
+# ff_hot_low_supply too.
+CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85), "sf_hot_low_supply": ("sf", 85)}
 
 # DEVICES AT THEIR WORKING POINTS
 # name: model, W, L, nf, drain current, |V_DS|, |V_SB|
 DEVICES = {
-    "M1": ("nfet_01v8_lvt", 48, 0.75, 4, 45e-6, 0.15, 0.29),
-    "M3": ("nfet_01v8", 80, 1, 8, 90e-6, 0.45, 0.45),
+    "M1": ("nfet_01v8_lvt", 48, 0.75, 6, 45e-6, 0.15, 0.29),
+    "M3": ("nfet_01v8", 120, 0.75, 12, 90e-6, 0.45, 0.45),
+    "M3E": ("nfet_01v8", 120, 0.75, 12, 90e-6, 0.25, 0.45),  # M3 at the low output edge
     "M5": ("pfet_01v8", 80, 1, 8, 77e-6, 0.25, 0),
     "M7": ("pfet_01v8_lvt", 160, 1, 16, 90e-6, 0.3, 0.25),
     "M9": ("nfet_01v8", 3.2, 0.5, 1, 10.5e-6, 0.25, 0),
-    "M10": ("nfet_01v8", 1.15, 1, 1, 10.5e-6, 0.9, 0.29),
+    "M10": ("nfet_01v8", 1.4, 1, 1, 10.5e-6, 0.9, 0.29),
     "MC": ("nfet_05v0_nvt", 2.4, 3.4, 1, 5e-6, 1.1, 0.42),
     "M7X": ("pfet_01v8_lvt", 4, 1, 1, 20e-6, 0.9, 0),
 }
@@ -44,7 +50,14 @@ def probe(devices, corner):
                   f"wrdata {table} " + " ".join(saves), ".endc", ".end"]
         deck = Path(run) / "probe.sp"
         deck.write_text("\n".join(lines) + "\n")
-        subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, check=True)
+
+        # Without the kit's compatibility mode ngspice bins a device on its total width, not
+        # on W/nf, and can pick another model bin for a device with fingers.
+        Path(run, ".spiceinit").write_text(KIT_INIT.read_text())
+        result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=run, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        if result.returncode != 0 or "Compatibility modes selected: hs" not in log:
+            raise RuntimeError(f"probe at {corner}: ngspice failed or ran without the kit's compatibility mode\n{log[-2000:]}")
         data = np.loadtxt(table)
     curves = []
     for i in range(len(devices)):
@@ -67,13 +80,16 @@ def main():
         curves = probe([DEVICES[n] for n in names], corner)
         points[corner] = {n: at_current(c, DEVICES[n][4]) for n, c in zip(names, curves)}
 
-    print("device  size (W/L nf)       figure" + "".join(f"{c:>10}" for c in CORNERS))
+    width = max(len(c) for c in CORNERS) + 2
+    print("device  size (W/L nf)       figure" + " " * 22 + "".join(f"{c:>{width}}" for c in CORNERS))
     rows = [
         ("M1", "g_m a side (mS)", lambda p: 2e3 * p["M1"]["gm"]),
         ("M1", "V_GS1, cs = 0.9 - V_GS1", lambda p: p["M1"]["vgs"]),
         ("M1", "V_DSAT1", lambda p: p["M1"]["vdsat"]),
         ("M3", "V_DSAT3 (<= 0.12)", lambda p: p["M3"]["vdsat"]),
         ("M3", "g_m r_o", lambda p: p["M3"]["gm"] / p["M3"]["gds"]),
+        ("M3E", "V_DSAT3, V_DS3 0.25", lambda p: p["M3E"]["vdsat"]),
+        ("M3E", "g_m r_o, V_DS3 0.25", lambda p: p["M3E"]["gm"] / p["M3E"]["gds"]),
         ("M10", "V_GS10 - V_GS3 - V_DSAT1", lambda p: p["M10"]["vgs"] - p["M3"]["vgs"] - p["M1"]["vdsat"]),
         ("M5", "V_DSAT5", lambda p: p["M5"]["vdsat"]),
         ("M7", "V_DSAT7", lambda p: p["M7"]["vdsat"]),
@@ -87,7 +103,7 @@ def main():
     for name, label, figure in rows:
         model, w, l, nf = DEVICES[name][:4]
         size = f"{w:g}/{l:g} nf={nf}"
-        print(f"{name:7s} {size:19s} {label:28s}" + "".join(f"{figure(points[c]):10.3f}" for c in CORNERS))
+        print(f"{name:7s} {size:19s} {label:28s}" + "".join(f"{figure(points[c]):{width}.3f}" for c in CORNERS))
 
 
 if __name__ == "__main__":
