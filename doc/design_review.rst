@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through the plan by hand and reported only faults that they could show. The first round
 gave R1 to R8. A second reading of the plan gave S1 to S4. A review of the first circuit gave
-C1 to C4. Each row names the test or run that
-covers it; figures are in the README's table of results.
+C1 to C4. Once every row of the specification was met on the extracted core, a review of the built
+IP gave D1 to D7, and a reading of the plan for the IP's edges, the other drawn blocks and the
+folded-cascode variant gave P1 to P5. Each row names the test or run that covers it; figures are in
+the README's table of results.
 
 First round
 -----------
@@ -175,3 +177,129 @@ Review of the first circuit
      - ``make venv`` builds build/venv from requirements.txt, and every Python step of the
        Makefile and .ci/run uses it.
      - ``make test`` and ``make selftest`` on a clean clone.
+
+Review of the built IP
+----------------------
+
+D1 to D3 and D5, and P1 to P4, are not built yet: the level shifters, the vdda-good detector, the
+static clock gate and the rows that judge them come with the IP's edges, the next step of the plan.
+Until then D1 and D2 stand in signoff/pending as unmet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - pd, rst_cf and sel leave the controller on vddd buffers and drive vdda gates. With vddd below
+       vdda each PMOS there sees V_SG = vdda - vddd. On the schematic at ff_hot, 85 C and vdda
+       1.98 V, vddd at 1.88 V gives 1.19 uA in all in power-down, and vddd at 1.62 V gives
+       6.91 uA from vdda. Every corner sets vddd equal to vdd, so no bench saw it.
+     - binding row (``pd_current``) when vddd sits below vdda
+     - Not built yet. vdda and vddd each anywhere from 1.62 to 1.98 V, in either order; control
+       signals enter vdda through level shifters with no static current, and a part with only
+       vdda up stays powered down.
+     - Planned: the pd rows at 85 C with vddd at both ends of its range at every corner, the
+       self-test with vddd 360 mV either side of vdda, a planted receiver fed straight from vddd.
+       Listed in signoff/pending as ``supply_domains``.
+   * - D2
+     - The startup bench holds rst_n low through the ramp, so the IP is powered down and the row
+       is another wake-up. In the case that the row names (vddd up, controller running, pd_req and
+       rst_req low, vdda ramping over 1 us), rst_cf never rises and the output common mode ends
+       -8.3 mV (tt) and -11.4 mV (ff_hot) off, against 10 mV.
+     - binding row (``startup``) not run in its named case
+     - Not built yet. A vdda-good detector holds the analog in power-down with Cf shorted until
+       both supplies are good and starts the controller's wake hold when they are.
+     - Planned: the startup bench in the named case at both ramps and every corner, and a case
+       with vddd ramping after vdda. Listed in signoff/pending as ``startup_enabled``.
+   * - D3
+     - pd_total is 0.980 uA of 1 at ff_hot, 85 C; 0.82 uA of it is vddd and scales with vddd, so
+       it is charge moved by the clock gate's own inverters on every edge of the running clock.
+     - project row (``pd_total``), 2% margin
+     - Not built yet. In power-down the clock stops at the IP's input in a static gate, opened
+       asynchronously, and the controller leaves reset through a synchroniser.
+     - ``pd_total`` at every corner (met today); planned at both ends of vddd.
+   * - D4
+     - The crossings give 57.3 dB at sf_hot_low_supply and 58.5 dB at ff_hot_low_supply without
+       mismatch, and a part with its output common mode 1.4 to 2.8 sigma low might fall under
+       56 dB there (estimated).
+     - binding row (``dc_gain``), estimated
+     - The NMOS cascodes M3 and M4 go from 80/1 to 120/0.75, which lowers V_DSAT3 from 122 to 95 mV
+       at sf and 85 C, and M10 from 1.15/1 to 1.4/1, so that V_GS10 - V_GS3 - V_DSAT1 stays at 82
+       to 84 mV. The core is redrawn. The smallest of 30 samples is now 58.27 dB at
+       sf_hot_low_supply (55.99 dB before), 59.03 dB at ff_hot_low_supply and 61.57 dB at ff_hot
+       (doc/failures/gain-mismatch-hot-low-supply.md).
+     - ``make dcgain30`` at ff_hot, sf_hot_low_supply and ff_hot_low_supply, 30 samples each,
+       recorded in doc/runs/dcgain-mismatch.md.
+   * - D5
+     - In power-down vcasn is clamped to vdda, and M10 lifts the common source, which opens a path
+       through the lvt pair into vcm.
+     - negligible: 0.085 nA into vcm against 159 nA from vdda (extracted core, ff_hot, 85 C)
+     - None for this path. The paths that carry the analog's power-down current are to be found
+       and brought to 0.12 uA with the IP's edges.
+     - Planned: the pd bench printing vdda, vddd and the vcm pin apart.
+   * - D6
+     - CI took 40 min 44 s on a clean clone against its 30-minute aim. In the kit's compatibility
+       mode ngspice's dc sweep does not converge from the previous point for this amplifier, so
+       each of the model fit's 601 points and dcgain's 201 points fell back to a cold operating
+       point with gmin stepping.
+     - the specification's CI time
+     - Each dc transfer (dcgain, otagain, margins and the model fit) is a quasi-static ramp in a
+       transient, each point solved from the last, on the sweep's own grid. The long transients'
+       step ceilings are set by what their figures need. The model bench went from 11 minutes a
+       corner to under 2.
+     - CI's own time on a clean clone; the times per bench and corner are in
+       doc/failures/ci-time-model-dc-fit.md.
+   * - D7
+     - The four leaf schematics were typed out from Python tables by a schematic writer, so an edit
+       in xschem would be overwritten.
+     - house style
+     - The .sch files are the source, edited in xschem or by hand, with each device's reason in a
+       text beside it. The writer and its tests are gone, and the bias faults patch bias.sch.
+     - ``make netlist`` from the committed .sch files; the two bias faults of signoff/bitco.toml.
+   * - P1
+     - With vdda up and vddd at 0 every shifter input reads 0, a shifter with no static current
+       keeps whatever state it powered up in, and a vdda-only detector is already good: the
+       analog may run with floating gates, and a vddd ramp with rst_n high never resets the
+       controller.
+     - binding rows at a supply ramp
+     - Not built yet. The detector senses both supplies and holds power-down and Cf reset until
+       both are present; a fifth shifter (vdda to vddd) reads "not good" while vddd ramps.
+     - Planned: the pd bench with vddd at 0 and above vdda, and the start-up case with vddd
+       ramping last.
+   * - P2
+     - A detector scaled from a threshold voltage spreads from 1.58 V to 1.07 V from ss cold to
+       ff hot, against a fixed 1.25 to 1.55 V window, and a 1.25 V trip at ss_cold ends the wake
+       hold where the load can't be biased.
+     - binding row (``startup``), estimated
+     - Not built yet. The trip is judged per corner: above the core's lowest working vdda and at
+       most 1.55 V, from a detector that tracks the load's V_SG.
+     - Planned: trip, margin and hysteresis rows from one slow vdda sweep; the startup row at both
+       ramps.
+   * - P3
+     - pd_req falls asynchronously while clk is high, and a static clock gate passes a runt pulse
+       that may reach the state flops; a short st_start may be lost.
+     - risk to every wake
+     - Not built yet. The controller sits in reset while its clock is stopped and leaves it
+       through a synchroniser; st_start is latched asynchronously.
+     - Planned: the logic bench moving pd_req and st_start through every phase of clk.
+   * - P4
+     - The power-down goal did not add up: analog 0.159 uA, detector 0.05 and controller 0.109 uA
+       with its clock held give 0.318 uA against 0.3.
+     - project goal
+     - One budget line an item: analog 0.12 uA, detector 0.05, shifters and latch 0.02,
+       controller 0.11.
+     - Planned: the pd rows printing each supply and the vcm pin apart.
+   * - P5
+     - A second full configuration, five block configurations and a clocked 100 us ramp in two
+       supply orders can't fit a 20-minute CI a configuration, and the variant's binding rows need
+       its core extracted.
+     - the specification's CI time
+     - 12 minutes for each full configuration and 5 for the drawn blocks' configurations, 30 in
+       all; the slow ramp's clock starts just below the lowest trip; the variant's core is drawn
+       and extracted in its own configuration.
+     - CI's own time, recorded per bench (D6 is its first part).

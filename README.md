@@ -99,8 +99,9 @@ that signoff wrote beside them: "core extracted" is the core as Magic extracts i
 only, and the bias generator, the capacitor network and the latch as schematics. The sign-off runs
 the mismatch rows (offset, vocm_mismatch) with 30 samples at tt only. Longer records are in
 doc/runs/: the crossings of the specification's ranges (core extracted; the margins bench on the
-schematic, since it probes devices), and, on the schematic, 200 offset samples and the DC gain of 30
-mismatch samples at ff_hot. The model rows compare the model with the transistors (model_settling)
+schematic, since it probes devices), 200 offset samples on the schematic, and the DC gain of 30
+mismatch samples with the core extracted at ff_hot and at the two hot, low-supply crossings
+(sf_hot_low_supply and ff_hot_low_supply). The model rows compare the model with the transistors (model_settling)
 and run the model alone (model_wakeups); the logic rows run the controller's RTL around the model,
 and the flow rows the routed controller at the kit's slow and fast cell corners. pd_total includes
 the synthesised controller as kit transistors with its clock running; its margin is small at ff_hot,
