@@ -60,35 +60,35 @@ under build/netlist/. Sizes come from the kit probes of `python3 sizing/size_ota
 ## Results
 
 <!-- results: typed out by python3 -m measure.table from a run's values.csv -->
-Figures from `.ci/run` on a clean clone of commit 2467a06 (2026-12-25).
+Figures from `.ci/run` on a clean clone of commit 0fcc15e (2026-12-26, 10 min 11 s).
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 56 | dB | 65.8 | 66.1 | 60.9 | core extracted | met where run |
-| phase_margin | at least 60 | deg | 86.1 | 92.3 | 85.8 | core extracted | met where run |
-| settling | at most 100 | ns | 31.8 | 29.5 | 34.3 | core extracted | met where run |
-| wakeup | at most 300 | ns | 65.9 | 65.5 | 98 | core extracted | met where run |
+| dc_gain | at least 56 | dB | 65.8 | 65.6 | 62.8 | core extracted | met where run |
+| phase_margin | at least 60 | deg | 86.3 | 92.5 | 86 | core extracted | met where run |
+| settling | at most 100 | ns | 31.9 | 29.8 | 34.2 | core extracted | met where run |
+| wakeup | at most 300 | ns | 66.3 | 65.8 | 98.1 | core extracted | met where run |
 | pd_current | at most 1 | uA | 0.0196 | 0.00311 | 0.159 | core extracted | met where run |
-| offset | at most 3 | mV | 1.02 | not run | not run | core extracted | met where run |
+| offset | at most 3 | mV | 1.13 | not run | not run | core extracted | met where run |
 | supply_current | at most 560 | uA | 281 | not run | not run | core extracted | met where run |
-| function_typical | at most 0.1 | % | 1.23e-05 | not run | not run | core extracted | met where run |
-| function | at most 0.1 | % | 1.23e-05 | 8.95e-06 | 1.56e-05 | core extracted | met where run |
+| function_typical | at most 0.1 | % | 1.22e-05 | not run | not run | core extracted | met where run |
+| function | at most 0.1 | % | 1.22e-05 | 8.88e-06 | 1.54e-05 | core extracted | met where run |
 | selftest | at least 1 |  | 1 | 1 | 1 | core extracted | met where run |
-| cm_phase_margin | at least 60 | deg | 71.2 | 73.3 | 69.5 | core extracted | met where run |
-| startup | at most 10 | mV | 1.99 | 1.06 | 2.83 | core extracted | met where run |
-| model_settling | at most 15 | % | 0.679 | 0.215 | 0.648 | model against core extracted | met where run |
+| cm_phase_margin | at least 60 | deg | 71.3 | 73.4 | 69.6 | core extracted | met where run |
+| startup | at most 10 | mV | 1.96 | 1.02 | 2.82 | core extracted | met where run |
+| model_settling | at most 15 | % | 0.795 | 0.268 | 0.871 | model against core extracted | met where run |
 | model_wakeups | at most 0 |  | 0 | 0 | 0 | model | met where run |
 | logic_bench | at most 0 |  | 0 | not run | not run | controller RTL around the model | met where run |
 | logic_reset | at most 0 |  | 0 | not run | not run | controller RTL | met where run |
 | flow_setup | at least 0 | ns | 0.303 | not run | not run | routed controller | met where run |
 | flow_hold | at least 0 | ns | 0.156 | not run | not run | routed controller | met where run |
 | flow_violations | at most 0 |  | 0 | not run | not run | routed controller | met where run |
-| ugf | at least 80 | MHz | 92.3 | 103 | 85.2 | core extracted | met where run (stretch) |
-| selftest_timing | at most 1 | clock periods | 0.402 | 0.358 | 0.41 | core extracted | met where run (stretch) |
+| ugf | at least 80 | MHz | 91.5 | 102 | 84.8 | core extracted | met where run (stretch) |
+| selftest_timing | at most 1 | clock periods | 0.4 | 0.355 | 0.41 | core extracted | met where run (stretch) |
 | pd_total | at most 1 | uA | 0.764 | 0.633 | 0.98 | core extracted | met where run |
-| mission_sample | at most 1 | % | 0.112 | 0.132 | 0.167 | core extracted | met where run |
-| vocm_mismatch | at most 15 | mV | 9.64 | not run | not run | core extracted | met where run |
-| ota dc_gain | at least 56 | dB | 65.8 | 66.1 | 60.5 | core extracted | met where run |
+| mission_sample | at most 1 | % | 0.123 | 0.145 | 0.171 | core extracted | met where run |
+| vocm_mismatch | at most 15 | mV | 9.67 | not run | not run | core extracted | met where run |
+| ota dc_gain | at least 56 | dB | 65.8 | 65.6 | 62.5 | core extracted | met where run |
 <!-- end of results -->
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives each row's min, typ and max with the pins, modes, self-test, model parameters and curves; `make datasheet` types it out from the same run folders.
