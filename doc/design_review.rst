@@ -252,7 +252,8 @@ Until then D1 and D2 stand in signoff/pending as unmet.
        transient, each point solved from the last, on the sweep's own grid. The long transients'
        step ceilings are set by what their figures need. The model bench went from 11 minutes a
        corner to under 2.
-     - CI's own time on a clean clone; the times per bench and corner are in
+     - CI's own time on a clean clone: 10 min 11 s on 0fcc15e, of which the bitco sign-off's
+       spec and faults groups took 341 s and 217 s. The times per bench and corner are in
        doc/failures/ci-time-model-dc-fit.md.
    * - D7
      - The four leaf schematics were typed out from Python tables by a schematic writer, so an edit

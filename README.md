@@ -115,7 +115,7 @@ where most of it is the charge that the clock-gating cell's own clock inverters 
 
 ![Differential loop gain at beta 0.5, tt](doc/img/loop.png)
 
-The plots come from `signoff sim signoff/bitco.toml BENCH --corner tt` with the core as Magic extracts it and the other blocks as schematics (`make plots`, 2026-12-25).
+The plots come from `signoff sim signoff/bitco.toml BENCH --corner tt` with the core as Magic extracts it and the other blocks as schematics (`make plots`, 2026-12-26).
 
 ## Running
 

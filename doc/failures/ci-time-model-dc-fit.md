@@ -97,3 +97,11 @@ much.
 pd and system are now the longest runs, at about 130 to 145 s a corner. pd runs the synthesised
 controller as kit transistors, and its step stays at 50 ps, since pd_total reads 0.98 uA of 1 at
 ff_hot.
+
+## Result
+
+`.ci/run` on a clean clone of 0fcc15e, with HOME empty and nothing else running, exited 0 in
+10 min 11 s on 8 cores (2026-12-26), with the widened cascodes of the gain-under-mismatch fix. In
+`signoff run signoff/bitco.toml` the spec group took 341 s and the faults group 217 s, and both
+configurations ended SIGNOFF PASS. The specification's aim is 30 minutes, and the plan's 12 minutes
+for a full configuration and 15 for CI as a whole.
