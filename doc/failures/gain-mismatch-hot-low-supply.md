@@ -76,3 +76,9 @@ against the new script and still fails LVS.
 `make dcgain30` on 76b38fe (2026-12-26, doc/runs/dcgain-mismatch.md) gives a smallest gain of
 61.57 dB at ff_hot, 59.03 dB at ff_hot_low_supply and 58.27 dB at sf_hot_low_supply, so every sample
 holds the row with at least 2.27 dB to spare.
+
+## Open
+
+The margins bench probes one side of the stack only (M1A, M3, M5, M7 and M9), so at the -0.4 V edge
+the cascode that loses margin there (M4) is not printed. In one of the three low samples before the
+fix the smallest slope sat at that edge (55.53 dB against 56.02 dB at +0.4 V).
