@@ -14,8 +14,6 @@ from measure.waves import MeasureError, column, read_table
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 SETTLE_DECK = ROOT / "benches" / "settle.sp"
-# The settle bench holds its step to 20 ps. Steps of up to 200 ps move both settling times by under
-# 10 ps at tt, ss_cold and ff_hot, about the spread between 20, 50 and 100 ps, in a tenth of the time.
 OSDI = "build/model/bitco_ota.osdi"
 
 # FIT LOADS AND LEVELS

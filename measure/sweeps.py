@@ -8,7 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-from measure.table import rows
+from measure.table import rows, simulated
+from measure.waves import MeasureError
 
 BITCO = "signoff/bitco.toml"
 CROSSINGS = "sweeps/crossings.toml"
@@ -274,27 +275,16 @@ def smallest(samples, name):
     return min(samples, key=lambda number: (samples[number][name], number))
 
 
-def read_netlist(path, cell="ota"):
-    """'extracted' or 'schematic': the netlist of CELL that a run's cells.spice holds, as its label
-    line names it."""
+def sample_netlist(run):
+    """What the samples of a mismatch run simulated for the ota, 'core extracted' or 'schematic', from
+    the cells that signoff wrote beside them."""
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise SweepError(f"{path}: {error.strerror}")
-    labels = [line for line in text.splitlines() if line.split(",")[0] == f"* {cell}"]
-    if labels == [f"* {cell}"]:
-        return "schematic"
-    if labels == [f"* {cell}, extracted by Magic"]:
-        return "extracted"
-    raise SweepError(f"{path}: {len(labels)} label lines of {cell}{': ' if labels else ''}{'; '.join(labels)}")
-
-
-def read_sample_netlist(runs, corner, count):
-    """The one netlist of the ota that samples 1 to COUNT ran on."""
-    netlists = {read_netlist(runs / f"{corner}_sample_{number}" / "cells.spice") for number in range(1, count + 1)}
-    if len(netlists) != 1:
-        raise SweepError(f"{runs}: the samples ran on the {' and the '.join(sorted(netlists))} ota")
-    return netlists.pop()
+        netlist = simulated(run, "dcgain")
+    except MeasureError as error:
+        raise SweepError(str(error)) from None
+    if netlist is None:
+        raise SweepError(f"{run}: no sample names its netlist")
+    return netlist
 
 
 def dcgain_lines(samples, printed):
@@ -345,9 +335,9 @@ def dcgain_corner(corner, config):
     samples, netlist, passed = None, None, False
     try:
         samples = read_samples(runs, corner, DCGAIN_SAMPLES, DCGAIN_NAMES)
-        netlist = read_sample_netlist(runs, corner, DCGAIN_SAMPLES)
-        if netlist != "extracted":
-            problems.append(f"the samples ran on the {netlist} ota, not the extracted one")
+        netlist = sample_netlist(DCGAIN_OUT / corner)
+        if netlist != "core extracted":
+            problems.append(f"the samples ran on the {netlist}, not the extracted core")
         table, passed = dcgain_lines(samples, figures.get("gain_db", []))
         lines += table
     except SweepError as error:

@@ -182,5 +182,3 @@ def test_settle_deck_is_the_settle_bench_with_the_amplifier_swapped(tmp_path):
     assert "xbias vdda vss iref pd vbn_tail vbp_load vbp_cas bias" not in on_model
     assert ".subckt bitco_amp model stand-in" in on_model
     assert "wrdata settle.txt v(sel0) v(outp) v(outn)" in on_model
-
-

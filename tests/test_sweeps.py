@@ -4,7 +4,7 @@ import measure.sweeps
 
 from measure.plots import read_samples as read_samples_file
 from measure.sweeps import (SweepError, check_spread, dcgain_lines, dcgain_summary, limit, minutes, offset_lines,
-                            parse_run, read_figures, read_netlist, read_printed, read_sample_netlist, read_samples,
+                            parse_run, read_figures, read_printed, read_samples, sample_netlist,
                             smallest, write_samples)
 
 NAMES = ("gain_db", "vocm_plus_v", "vocm_minus_v")
@@ -252,25 +252,6 @@ def cells_spice(label):
             "* bias\n.subckt bias vdda vss\n.ends bias\n")
 
 
-@pytest.mark.parametrize("label, netlist", [("* ota, extracted by Magic", "extracted"), ("* ota", "schematic")])
-def test_netlist_from_the_label_line(tmp_path, label, netlist):
-    (tmp_path / "cells.spice").write_text(cells_spice(label))
-    assert read_netlist(tmp_path / "cells.spice") == netlist
-
-
-@pytest.mark.parametrize("text", ["", cells_spice("* otagain"), cells_spice("* ota, extracted by Netgen"),
-                                  cells_spice("* ota") + "* ota, extracted by Magic\n"])
-def test_missing_or_unknown_netlist_label_fails(tmp_path, text):
-    (tmp_path / "cells.spice").write_text(text)
-    with pytest.raises(SweepError):
-        read_netlist(tmp_path / "cells.spice")
-
-
-def test_missing_cells_file_fails(tmp_path):
-    with pytest.raises(SweepError):
-        read_netlist(tmp_path / "cells.spice")
-
-
 def sample_netlists(runs, labels, corner="sf_hot_low_supply"):
     for number, label in enumerate(labels, start=1):
         folder = runs / f"{corner}_sample_{number}"
@@ -279,16 +260,21 @@ def sample_netlists(runs, labels, corner="sf_hot_low_supply"):
 
 
 def test_samples_on_one_netlist(tmp_path):
-    sample_netlists(tmp_path, ["* ota, extracted by Magic"] * 3)
-    assert read_sample_netlist(tmp_path, "sf_hot_low_supply", 3) == "extracted"
+    sample_netlists(tmp_path / "spec" / "dcgain", ["* ota, extracted by Magic"] * 3)
+    assert sample_netlist(tmp_path) == "core extracted"
 
 
-@pytest.mark.parametrize("labels", [["* ota, extracted by Magic", "* ota"], ["* ota", "* ota, extracted by Magic"],
-                                    ["* ota, extracted by Magic"]])
-def test_samples_on_mixed_or_missing_netlists_fail(tmp_path, labels):
-    sample_netlists(tmp_path, labels)
+@pytest.mark.parametrize("labels", [["* ota, extracted by Magic", "* ota"], ["* ota", "* ota, extracted by Magic"]])
+def test_samples_on_mixed_netlists_fail(tmp_path, labels):
+    sample_netlists(tmp_path / "spec" / "dcgain", labels)
     with pytest.raises(SweepError):
-        read_sample_netlist(tmp_path, "sf_hot_low_supply", 2)
+        sample_netlist(tmp_path)
+
+
+def test_samples_with_no_netlist_fail(tmp_path):
+    (tmp_path / "spec" / "dcgain").mkdir(parents=True)
+    with pytest.raises(SweepError):
+        sample_netlist(tmp_path)
 
 
 def summary_samples(gains):
@@ -296,21 +282,21 @@ def summary_samples(gains):
 
 
 def test_summary_of_known_samples():
-    row = dcgain_summary("sf_hot_low_supply", "sweeps/crossings.toml", "extracted", summary_samples((57.5, 56.25, 58.0)),
+    row = dcgain_summary("sf_hot_low_supply", "sweeps/crossings.toml", "core extracted", summary_samples((57.5, 56.25, 58.0)),
                          [], 39.6)
-    assert row == "| sf_hot_low_supply | sweeps/crossings.toml | extracted | 56.25 (sample 2) | 58.00 | 1.75 | 40 s | met |"
+    assert row == "| sf_hot_low_supply | sweeps/crossings.toml | core extracted | 56.25 (sample 2) | 58.00 | 1.75 | 40 s | met |"
 
 
 @pytest.mark.parametrize("gains, worst", [((55.9, 57.0), "55.90 (sample 1)"), ((57.0, 55.9), "55.90 (sample 2)")])
 def test_summary_under_the_row_is_missed(gains, worst):
-    row = dcgain_summary("ff_hot", "signoff/bitco.toml", "extracted", summary_samples(gains), [], 40)
+    row = dcgain_summary("ff_hot", "signoff/bitco.toml", "core extracted", summary_samples(gains), [], 40)
     assert f"| {worst} | 57.00 | 1.10 |" in row
     assert row.endswith("| missed |")
 
 
 def test_summary_with_problems_is_not_met():
     row = dcgain_summary("ff_hot", "signoff/bitco.toml", "schematic", summary_samples((58.0, 59.0)),
-                         ["the samples ran on the schematic ota, not the extracted one"], 40)
+                         ["the samples ran on the schematic, not the extracted core"], 40)
     assert row.endswith("| failed |")
     assert dcgain_summary("ff_hot", "signoff/bitco.toml", None, None, ["no folders"], 3).endswith(
         "| unread | none read | | | 3 s | failed |")
@@ -343,8 +329,8 @@ def test_record_of_three_corners(monkeypatch, tmp_path):
     passed, record = sweep_with(monkeypatch, tmp_path, {"ff_hot": (59.0, 60.0, 61.0), "ff_hot_low_supply": (58.0, 57.5, 59.0),
                                                         "sf_hot_low_supply": (57.0, 56.5, 56.0)})
     assert passed
-    assert "| sf_hot_low_supply | sweeps/crossings.toml | extracted | 56.00 (sample 3) | 57.00 | 1.00 | 40 s | met |" in record
-    assert "| ff_hot | signoff/bitco.toml | extracted | 59.00 (sample 1) | 61.00 | 2.00 | 40 s | met |" in record
+    assert "| sf_hot_low_supply | sweeps/crossings.toml | core extracted | 56.00 (sample 3) | 57.00 | 1.00 | 40 s | met |" in record
+    assert "| ff_hot | signoff/bitco.toml | core extracted | 59.00 (sample 1) | 61.00 | 2.00 | 40 s | met |" in record
     assert "--corner ff_hot_low_supply --samples 3 -j 2 --out" in record
     assert "--schematic" not in record
     assert record.count("Problems at ") == 3 and "Problems at ff_hot: none." in record
