@@ -310,8 +310,89 @@ def startup(folder):
             "vod_mv": 1e3 * mean_over(t, differential(table), t[-1] - 50e-9, t[-1])}
 
 
+# Each shifter of the lshift bench: input, output, and the supplies that set their logic levels
+SHIFTERS = {"pd": ("pd", "pd_a", "vddd", "vdda"), "rst_cf": ("rst_cf", "rst_cf_a", "vddd", "vdda"),
+            "sel1": ("sel1", "sel1_a", "vddd", "vdda"), "sel0": ("sel0", "sel0_a", "vddd", "vdda"),
+            "pgood": ("good", "good_d", "vdda", "vddd")}
+
+
+def edge_delays(t, wave_in, wave_out, level_in, level_out, rising):
+    """Delay from each edge of the input at level_in to the output's edge in the same direction at
+    level_out. Fails unless the output sits at the other level when the input moves and crosses
+    before the input's next edge."""
+    edges_in = rising_edges(t, wave_in, level_in) if rising else rising_edges(t, -wave_in, -level_in)
+    every_in = np.sort(np.concatenate([rising_edges(t, wave_in, level_in), rising_edges(t, -wave_in, -level_in)]))
+    if edges_in.size == 0:
+        raise MeasureError(f"the input has no {'rising' if rising else 'falling'} edge")
+    delays = []
+    for edge in edges_in:
+        before = np.interp(edge, t, wave_out)
+        if (before > level_out) if rising else (before < level_out):
+            raise MeasureError(f"the output is already {'high' if rising else 'low'} at the input's edge at {edge:.4g} s")
+        later = every_in[every_in > edge]
+        stop = later[0] if later.size else t[-1]
+        out = crossing_time(t, wave_out, level_out, rising, after=edge)
+        if out > stop:
+            raise MeasureError(f"the output does not follow the input's edge at {edge:.4g} s before its next edge")
+        delays.append(out - edge)
+    return delays
+
+
+def lshift(folder):
+    """Worst delay from input half level to output half level of every shifter, on both edges."""
+    table = read_table(folder / "lshift.txt")
+    t = column(table, "time")
+    result, worst = {}, {True: [], False: []}
+    for name, (source, target, supply_in, supply_out) in SHIFTERS.items():
+        level_in = column(table, f"v({supply_in})").mean() / 2
+        level_out = column(table, f"v({supply_out})").mean() / 2
+        for rising, label in ((True, "rise"), (False, "fall")):
+            delay = max(edge_delays(t, column(table, f"v({source})"), column(table, f"v({target})"),
+                                    level_in, level_out, rising))
+            result[f"delay_{name}_{label}_ns"] = delay * 1e9
+            worst[rising].append(delay)
+    result["delay_rise_ns"] = max(worst[True]) * 1e9
+    result["delay_fall_ns"] = max(worst[False]) * 1e9
+    result["delay_ns"] = max(result["delay_rise_ns"], result["delay_fall_ns"])
+    return result
+
+
+CORE_BAND = 1e-3
+
+
+def pgood(folder):
+    """Output common mode against vcm at the top of the vdda sweep, and the lowest vdda on the way up
+    from which both outputs stay within CORE_BAND of their values at the top."""
+    table = read_table(folder / "pgood.txt")
+    t, vdda = column(table, "time"), column(table, "v(vdda)")
+    outputs = [column(table, "v(outp)"), column(table, "v(outn)")]
+    high = vdda.max()
+    if vdda[0] > 0.1 * high:
+        raise MeasureError(f"the sweep starts at {vdda[0]:.4g} V, not from 0 V")
+    plateau = np.flatnonzero(vdda >= high - 1e-3)
+    if t[plateau[-1]] - t[plateau[0]] <= 0:
+        raise MeasureError("vdda does not stay at the top of the sweep")
+    top = ((t[plateau[0]] + t[plateau[-1]]) / 2, t[plateau[-1]])
+    finals = [mean_over(t, wave, *top) for wave in outputs]
+    held = (t >= top[0]) & (t <= top[1])
+    if any(np.abs(wave[held] - final).max() > CORE_BAND / 10 for wave, final in zip(outputs, finals)):
+        raise MeasureError("the outputs still move at the top of the sweep")
+    common = (outputs[0] + outputs[1]) / 2 - column(table, "v(vcm)")
+    up = slice(0, plateau[0] + 1)
+    outside = np.zeros(plateau[0] + 1, dtype=bool)
+    for wave, final in zip(outputs, finals):
+        outside |= np.abs(wave[up] - final) > CORE_BAND
+    if not outside.any():
+        raise MeasureError("the outputs never leave the band, not even at 0 V")
+    last = np.flatnonzero(outside)[-1]
+    if last >= plateau[0]:
+        raise MeasureError("the outputs are still outside the band at the top of the sweep")
+    return {"vocm_top_mv": 1e3 * mean_over(t, common, *top), "core_settled_v": float(vdda[last + 1])}
+
+
 BENCHES = {"settle": settle, "wake": wake, "pd": pd, "supply": supply, "dcgain": dcgain, "margins": margins, "otagain": otagain, "loop": loop,
-           "cmloop": cmloop, "ac": ac, "system": system, "startup": startup}
+           "cmloop": cmloop, "ac": ac, "system": system, "startup": startup, "lshift": lshift,
+           "pgood": pgood}
 
 
 def report(figures):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.post import (differential, edge_after, main, pd, report, settle, startup, step_settling, supply,
-                          supply_average, system, wake)
+from measure.post import (differential, edge_after, lshift, main, pd, pgood, report, settle, startup,
+                          step_settling, supply, supply_average, system, wake)
 from measure.waves import MeasureError, read_table
 
 NS = 1e-9
@@ -550,6 +550,188 @@ def test_system_bad_tables_fail(tmp_path):
         system(tmp_path)
 
 
+# LEVEL SHIFTERS
+
+VDDA = 1.98
+VDDD = 1.62
+SHIFT_EDGES = (10 * NS, 30 * NS, 50 * NS, 70 * NS)
+# Delays in ns of the rising and falling output edges of each shifter, first and second pulse
+SHIFT_DELAYS = {"pd": ((0.60, 0.65), (0.45, 0.40)), "rst_cf": ((0.40, 0.40), (0.30, 0.30)),
+                "sel1": ((0.41, 0.41), (0.31, 0.31)), "sel0": ((0.42, 0.42), (0.32, 0.32)),
+                "pgood": ((0.35, 0.35), (0.70, 0.50))}
+SHIFT_NODES = {"pd": ("pd", "pd_a", VDDD, VDDA), "rst_cf": ("rst_cf", "rst_cf_a", VDDD, VDDA),
+               "sel1": ("sel1", "sel1_a", VDDD, VDDA), "sel0": ("sel0", "sel0_a", VDDD, VDDA),
+               "pgood": ("good", "good_d", VDDA, VDDD)}
+
+
+def ramps(t, high, changes, width):
+    """0 to high wave taking each (centre, level) in turn along a straight edge of the given width."""
+    times, volts, level = [0.0], [0.0], 0
+    for centre, new in changes:
+        times += [centre - width / 2, centre + width / 2]
+        volts += [high * level, high * new]
+        level = new
+    return np.interp(t, times + [t[-1] + 1], volts + [high * level])
+
+
+def lshift_table(folder, delays=SHIFT_DELAYS, inverted=()):
+    """Inputs with 100 ps edges; outputs with 1 ns edges whose middle lies the given delay after
+    the input's middle. An inverted shifter's output falls on the input's rising edge."""
+    t = grid(90 * NS, 5e-3 * NS)
+    columns = {"time": t, "v(vdda)": np.full(t.size, VDDA), "v(vddd)": np.full(t.size, VDDD)}
+    levels = (1, 0, 1, 0)
+    for name, (source, target, high_in, high_out) in SHIFT_NODES.items():
+        (rise1, rise2), (fall1, fall2) = delays[name]
+        late = np.array((rise1, fall1, rise2, fall2)) * NS
+        columns[f"v({source})"] = ramps(t, high_in, list(zip(SHIFT_EDGES, levels)), 0.1 * NS)
+        columns[f"v({target})"] = ramps(t, high_out, list(zip(np.array(SHIFT_EDGES) + late, levels)), NS)
+        if name in inverted:
+            columns[f"v({target})"] = high_out - columns[f"v({target})"]
+    write_table(folder, "lshift.txt", columns)
+    return folder / "lshift.txt"
+
+
+def test_lshift_delays_of_known_value(tmp_path):
+    lshift_table(tmp_path)
+    result = lshift(tmp_path)
+    for name, ((rise1, rise2), (fall1, fall2)) in SHIFT_DELAYS.items():
+        assert result[f"delay_{name}_rise_ns"] == pytest.approx(max(rise1, rise2), abs=2e-3)
+        assert result[f"delay_{name}_fall_ns"] == pytest.approx(max(fall1, fall2), abs=2e-3)
+    assert result["delay_rise_ns"] == pytest.approx(0.65, abs=2e-3)
+    assert result["delay_fall_ns"] == pytest.approx(0.70, abs=2e-3)
+    assert result["delay_ns"] == pytest.approx(0.70, abs=2e-3)
+
+
+def test_lshift_worst_in_either_order(tmp_path):
+    delays = {**SHIFT_DELAYS, "pd": ((0.60, 1.30), (0.45, 0.40))}
+    lshift_table(tmp_path, delays)
+    result = lshift(tmp_path)
+    assert result["delay_ns"] == pytest.approx(1.30, abs=2e-3)
+    assert result["delay_rise_ns"] == pytest.approx(1.30, abs=2e-3)
+    assert result["delay_fall_ns"] == pytest.approx(0.70, abs=2e-3)
+
+
+def test_lshift_levels_follow_each_side_supply(tmp_path):
+    # With the supplies swapped each edge is read at the other side's half level: pd's rising output
+    # (1 ns to 1.98 V) crosses 0.81 V 91 ps early and its input (0.1 ns to 1.62 V) 0.99 V 11 ps late;
+    # pgood's falling output (to 1.62 V) crosses 0.99 V 111 ps early and its input 0.81 V 9 ps late.
+    path = lshift_table(tmp_path)
+    rewrite(path, lambda table: {**table, "v(vdda)": table["v(vddd)"], "v(vddd)": table["v(vdda)"]})
+    result = lshift(tmp_path)
+    assert result["delay_pd_rise_ns"] == pytest.approx(0.65 - (0.5 - 0.81 / 1.98) - 0.1 * (0.99 / 1.62 - 0.5), abs=1e-3)
+    assert result["delay_pgood_fall_ns"] == pytest.approx(0.70 - (0.99 / 1.62 - 0.5) - 0.1 * (0.5 - 0.81 / 1.98), abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["pd", "pgood"])
+def test_lshift_inverted_output_fails(tmp_path, name):
+    lshift_table(tmp_path, inverted=(name,))
+    with pytest.raises(MeasureError):
+        lshift(tmp_path)
+
+
+def test_lshift_output_later_than_next_edge_fails(tmp_path):
+    lshift_table(tmp_path, {**SHIFT_DELAYS, "sel0": ((21.0, 21.0), (21.0, 21.0))})
+    with pytest.raises(MeasureError):
+        lshift(tmp_path)
+
+
+def test_lshift_stuck_output_fails(tmp_path):
+    path = lshift_table(tmp_path)
+    rewrite(path, lambda table: {**table, "v(rst_cf_a)": np.zeros(table["time"].size)})
+    with pytest.raises(MeasureError):
+        lshift(tmp_path)
+
+
+def test_lshift_bad_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        lshift(tmp_path)
+    path = lshift_table(tmp_path)
+    drop_column(path, "v(vddd)")
+    with pytest.raises(MeasureError):
+        lshift(tmp_path)
+    path = lshift_table(tmp_path)
+    garble(path, 5000)
+    with pytest.raises(MeasureError):
+        lshift(tmp_path)
+
+
+# CORE AGAINST THE SUPPLY SWEEP
+
+MS = 1e-3
+TOP = 1.8
+
+
+def sweep_table(folder, knee_p, knee_n, slope=0.02, start=0.0, top_error=-2.2e-3, drift=0.0):
+    """vdda rises from start to 1.8 V over 1 ms, stays 0.2 ms and falls over 1 ms. Each output sits
+    top_error from vcm at the top and slope times the distance below its knee lower beneath it, and
+    moves by drift over the time at the top."""
+    t = np.linspace(0, 2.2 * MS, 4401)
+    vdda = np.interp(t, [0, MS, 1.2 * MS, 2.2 * MS], [start, TOP, TOP, 0])
+    vcm = np.full(t.size, 0.9)
+    columns = {"time": t, "v(vdda)": vdda, "v(vcm)": vcm}
+    for name, knee in (("v(outp)", knee_p), ("v(outn)", knee_n)):
+        columns[name] = (vcm + top_error - slope * np.clip(knee - vdda, 0, None)
+                         + drift * np.clip((t - MS) / (0.2 * MS), 0, 1))
+    write_table(folder, "pgood.txt", columns)
+    return folder / "pgood.txt"
+
+
+@pytest.mark.parametrize("knees", [(1.50, 1.40), (1.40, 1.50)])
+def test_pgood_core_settled_takes_later_output(tmp_path, knees):
+    # 20 mV/V below the knee leaves the 1 mV band 50 mV under the later knee
+    sweep_table(tmp_path, *knees)
+    result = pgood(tmp_path)
+    assert result["core_settled_v"] == pytest.approx(1.45, abs=1e-3)
+    assert result["vocm_top_mv"] == pytest.approx(-2.2, abs=1e-6)
+
+
+def test_pgood_core_settled_catches_factor_of_two(tmp_path):
+    sweep_table(tmp_path, 1.5, 1.4, slope=0.01)
+    assert pgood(tmp_path)["core_settled_v"] == pytest.approx(1.40, abs=1e-3)
+
+
+def test_pgood_common_mode_sign(tmp_path):
+    sweep_table(tmp_path, 1.5, 1.4, top_error=3e-3)
+    assert pgood(tmp_path)["vocm_top_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_pgood_outputs_still_settling_at_the_top_fail(tmp_path):
+    sweep_table(tmp_path, 1.5, 1.4, drift=1e-3)
+    with pytest.raises(MeasureError):
+        pgood(tmp_path)
+
+
+def test_pgood_outputs_outside_the_band_up_to_the_top_fail(tmp_path):
+    sweep_table(tmp_path, 1.8, 1.4, slope=20.0)
+    with pytest.raises(MeasureError):
+        pgood(tmp_path)
+
+
+def test_pgood_outputs_that_never_move_fail(tmp_path):
+    sweep_table(tmp_path, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        pgood(tmp_path)
+
+
+def test_pgood_sweep_not_from_zero_fails(tmp_path):
+    sweep_table(tmp_path, 1.5, 1.4, start=1.0)
+    with pytest.raises(MeasureError):
+        pgood(tmp_path)
+
+
+def test_pgood_bad_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        pgood(tmp_path)
+    path = sweep_table(tmp_path, 1.5, 1.4)
+    drop_column(path, "v(vcm)")
+    with pytest.raises(MeasureError):
+        pgood(tmp_path)
+    path = sweep_table(tmp_path, 1.5, 1.4)
+    garble(path, 2000)
+    with pytest.raises(MeasureError):
+        pgood(tmp_path)
+
+
 # REPORT
 
 def test_report_lines_and_lists():
@@ -574,7 +756,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 
 def test_main_fails_on_missing_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for bench in ("settle", "wake", "pd", "supply", "system", "startup"):
+    for bench in ("settle", "wake", "pd", "supply", "system", "startup", "lshift", "pgood"):
         assert main(["post", bench]) == 1
         output = capsys.readouterr()
         assert output.out == ""
