@@ -65,7 +65,7 @@ C {lab_pin.sym} 820 320 0 0 {name=l29 lab=cut}
 C {lab_pin.sym} 780 350 0 1 {name=l30 lab=holdb}
 C {lab_pin.sym} 820 380 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 820 350 0 0 {name=l32 lab=vss}
-T {series cut, off while hold is high; as wide as MNA so the pair costs one device's delay} 840 290 0 0 0.2 0.2 {}
+T {series cut, off while hold is high; as wide as MNA} 840 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MNB L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l33 lab=b}
 C {lab_pin.sym} 1580 200 0 1 {name=l34 lab=in}

@@ -17,5 +17,6 @@ points of single devices); nfet_01v8 at L = 0.15 leaks 0.05 nA per um there.
 
 Fix: every pfet of lshift has L = 0.25, the widths grown to keep the edges. One shifter then draws at
 most 0.34 nA at ff, 85 C in any settled state (in and hold either way, either supply 360 mV above the
-other, vdd_in at 0 V), and the worst edge of `signoff sim signoff/bitco.toml lshift --corner ss_cold`
-is 0.60 ns.
+other, vdd_in at 0 V), and the worst edge at ss_cold is 0.40 ns with vdda 1.98 V over vddd 1.62 V and
+0.57 ns with vdda 1.62 V under vddd 1.98 V (`signoff sim signoff/bitco.toml lshift --corner ss_cold`,
+schematic, both rows).
