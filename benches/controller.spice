@@ -1,10 +1,11 @@
 * CONTROLLER IN CO-SIMULATION
-* Requests and cmp enter through adc_bridge; the outputs leave through dac_bridge with real edges and
-* reach the analog through kit buffers on vddd. Bridge and co-simulation delays default to 1 ns, so set.
-aadc [clk rst_n pd_req rst_req sel_req1 sel_req0 st_start cmp]
-+ [clk_d rst_n_d pd_req_d rst_req_d sel_req1_d sel_req0_d st_start_d cmp_d] to_digital
+* Requests, the IP's pgood and cmp enter through adc_bridge; the outputs leave through dac_bridge with
+* real edges and reach the analog through kit buffers on vddd. Bridge and co-simulation delays default
+* to 1 ns, so set.
+aadc [clk rst_n pgood pd_req rst_req sel_req1 sel_req0 st_start cmp]
++ [clk_d rst_n_d pgood_d pd_req_d rst_req_d sel_req1_d sel_req0_d st_start_d cmp_d] to_digital
 .model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
-actrl [clk_d rst_n_d pd_req_d rst_req_d sel_req1_d sel_req0_d st_start_d cmp_d]
+actrl [clk_d rst_n_d pgood_d pd_req_d rst_req_d sel_req1_d sel_req0_d st_start_d cmp_d]
 + [pd_d rst_cf_d sel1_d sel0_d cmp_en_d st_sdo_d st_frame_d] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=10p
 adac [pd_d rst_cf_d sel1_d sel0_d cmp_en_d st_sdo_d st_frame_d]

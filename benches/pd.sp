@@ -27,7 +27,7 @@ vclock_sup clock_sup 0 {vddd}
 xbclk clk_s 0 0 clock_sup clock_sup clk sky130_fd_sc_hd__clkbuf_4
 
 * CONTROLLER
-xctrl clk rst_n pd_req rst_req sel_req1 sel_req0 st_start cmp pd rst_cf sel1 sel0 cmp_en st_sdo st_frame
+xctrl clk rst_n pgood pd_req rst_req sel_req1 sel_req0 st_start cmp pd rst_cf sel1 sel0 cmp_en st_sdo st_frame
 + vddd 0 bitco_ctrl
 
 * SIGNAL INPUTS

@@ -1,2 +1,2 @@
-# Before synthesis, which would turn the gate into a plain latch and an AND
+# Before synthesis, which would merge the gate into the logic around it
 techmap -map $::env(BITCO_ROOT)/flow/clock_gate_map.v

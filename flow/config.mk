@@ -25,7 +25,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(BITCO_ROOT)/flow/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
-# pd_req and st_start gate the clock ahead of the budgets' reference register, which stalls the metric reports
+# The requests, rst_n and pgood gate the clock ahead of the budgets' reference register, which stalls the metric reports
 export SKIP_REPORT_METRICS = 1
 
 # TIE CELL PADDING

@@ -12,7 +12,7 @@ read_verilog -sv rtl/bitco_ctrl.sv rtl/bitco_clock_gate.sv
 hierarchy -check -top bitco_ctrl
 
 # CLOCK GATE
-# Mapped before synthesis, which would otherwise turn the gate into a plain latch and an AND.
+# Mapped before synthesis, which would otherwise merge the gate into the logic around it.
 techmap -map flow/clock_gate_map.v
 
 # MAPPING

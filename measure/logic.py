@@ -199,23 +199,41 @@ def read_run(path):
     return table
 
 
-# RESET TEST IN ICARUS
+# ICARUS TESTS
 
-def reset_unknowns(folder, root=ROOT):
-    """Unknown output bits that tb/reset_tb.sv counts around reset."""
-    sources = sorted(Path(root, "rtl").glob("*.sv")) + [Path(root, "tb/reset_tb.sv")]
-    program = Path(folder, "reset_tb.vvp")
+def icarus(folder, bench, root=ROOT):
+    """Output of tb/BENCH.sv run on the RTL in Icarus; its log is kept in the folder."""
+    sources = sorted(Path(root, "rtl").glob("*.sv")) + [Path(root, f"tb/{bench}.sv")]
+    program = Path(folder, f"{bench}.vvp")
     build = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)],
                            capture_output=True, text=True)
     if build.returncode != 0:
-        raise MeasureError(f"reset test does not compile: {build.stderr.strip()}")
+        raise MeasureError(f"{bench} does not compile: {build.stderr.strip()}")
     result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=TIMEOUT)
-    Path(folder, "reset_tb.log").write_text(result.stdout + result.stderr)
-    samples = re.findall(r"^samples = (\d+)$", result.stdout, re.M)
-    unknowns = re.findall(r"^reset_unknowns = (\d+)$", result.stdout, re.M)
-    if result.returncode != 0 or len(unknowns) != 1 or len(samples) != 1 or int(samples[0]) == 0:
+    Path(folder, f"{bench}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"{bench} stopped with exit {result.returncode}")
+    return result.stdout
+
+
+def reset_unknowns(folder, root=ROOT):
+    """Unknown output bits that tb/reset_tb.sv counts around reset."""
+    output = icarus(folder, "reset_tb", root)
+    samples = re.findall(r"^samples = (\d+)$", output, re.M)
+    unknowns = re.findall(r"^reset_unknowns = (\d+)$", output, re.M)
+    if len(unknowns) != 1 or len(samples) != 1 or int(samples[0]) == 0:
         raise MeasureError("reset test ended without one reset_unknowns and its samples")
     return int(unknowns[0])
+
+
+def controller_failures(folder, root=ROOT):
+    """Failures that the self-checking tb/bitco_ctrl_tb.sv counts, with their lines: resets, wakes and
+    self-tests, pd_req and st_start moved through every phase of clk."""
+    output = icarus(folder, "bitco_ctrl_tb", root)
+    failures = re.findall(r"^failures = (\d+)$", output, re.M)
+    if len(failures) != 1:
+        raise MeasureError("controller test ended without one failures line")
+    return int(failures[0]), re.findall(r"^FAIL .*$", output, re.M)
 
 
 # BENCH
@@ -231,9 +249,11 @@ def main():
     try:
         settings = {case: read_params(ROOT / SETTINGS / f"{case}.params") for case in CASES}
         unknowns = reset_unknowns(folder)
+        failures, lines = controller_failures(folder)
+        for line in lines:
+            print(f"bitco_ctrl_tb {line}", file=sys.stderr)
         with ThreadPoolExecutor(WORKERS) as pool:
             tables = list(pool.map(lambda case: run_case(case, settings[case], folder, header, netlist), CASES))
-        failures = 0
         for case, table in zip(CASES, tables):
             outcomes = []
             found, lines = check_run(table, outcomes=outcomes)

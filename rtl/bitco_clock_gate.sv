@@ -1,4 +1,6 @@
-// Latch-based clock gate: the enable is taken while the clock is low, so the gated clock never clips.
+// Static clock gate: a plain AND. With the enable low the clock toggles only a gate input, whose
+// charge comes from the clock's driver, so the stopped controller draws no vddd charge per edge.
+// A late enable passes a short pulse; the controller's release synchroniser keeps it from the state.
 `timescale 1ns/1ps
 
 module bitco_clock_gate (
@@ -7,12 +9,6 @@ module bitco_clock_gate (
     output logic gated_clk
 );
 
-    logic enable_held;
-
-    always_latch begin
-        if (!clk) enable_held = enable;
-    end
-
-    assign gated_clk = clk && enable_held;
+    assign gated_clk = clk && enable;
 
 endmodule

@@ -4,6 +4,7 @@
 module bitco_ctrl (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pgood,
     input  logic       pd_req,
     input  logic       rst_req,
     input  logic [1:0] sel_req,
@@ -41,7 +42,9 @@ module bitco_ctrl (
     localparam logic [1:0] SEL_TEST_POS = 2'd3;
 
     logic       gclk;
+    logic       chip_rst_n;
     logic       released;
+    logic       start_held;
     logic       testing, testing_next;
     logic [6:0] phase, phase_next;            // clocks since the self-test was accepted
     logic       waiting, waiting_next;        // step taken, no low cmp sample yet
@@ -55,22 +58,46 @@ module bitco_ctrl (
     logic [1:0] sel_next;
     logic       pass;
 
-    // CLOCK GATE
-    // pd_req and st_start reach the gate enable without a register so that the idle clock can
-    // stop and still reopen. Both are slow mission inputs, and the latch keeps the enable steady
-    // while clk is high, so a late change delays the first gated pulse and never clips it.
-    logic gate_enable;
+    // RESET
+    // pgood low (a supply not good) resets the controller as rst_n low does.
+    assign chip_rst_n = rst_n && pgood;
 
-    assign gate_enable = !pd_req || st_start || !released || testing || !pd_q;
+    // START REQUEST
+    // st_start sets start_held without a clock, so that a pulse shorter than the wake is kept
+    // until the self-test is accepted. A request during a self-test, or one that ends while rst_n
+    // or pgood is low, is dropped.
+    logic start_set;
+
+    assign start_set = st_start && chip_rst_n;
+
+    always_ff @(posedge gclk or negedge chip_rst_n or posedge start_set) begin
+        if (!chip_rst_n)    start_held <= 1'b0;
+        else if (start_set) start_held <= 1'b1;
+        else                start_held <= start_held && !testing;
+    end
+
+    // CLOCK ENTRY
+    // A static gate stops the clock in power-down with no self-test asked for, and the controller
+    // then sits in reset. pd_req falling or st_start rising opens it at any phase of clk, so its
+    // first pulse may be short: the release synchroniser below keeps that pulse from the state.
+    // The clock also runs under rst_n or pgood low, so that each flop takes its reset at a clock
+    // edge even where a simulator delivers no falling edge of the reset.
+    logic run, gate_enable, sync_rst_n;
+
+    assign run         = !pd_req || start_held || testing;
+    assign gate_enable = !chip_rst_n || run;
+    assign sync_rst_n  = chip_rst_n && run;
 
     bitco_clock_gate clock_gate (.clk(clk), .enable(gate_enable), .gated_clk(gclk));
 
     // RESET RELEASE
+    // Two flops on the gated clock: the state leaves reset at the second gated edge after the
+    // gate opens and first loads at the third.
     logic [1:0] release_sync;
 
-    always_ff @(posedge gclk or negedge rst_n) begin
-        if (!rst_n) release_sync <= 2'b00;
-        else        release_sync <= {release_sync[0], 1'b1};
+    always_ff @(posedge gclk or negedge sync_rst_n) begin
+        if (!sync_rst_n) release_sync <= 2'b00;
+        else             release_sync <= {release_sync[0], 1'b1};
     end
 
     assign released = release_sync[1];
@@ -88,7 +115,7 @@ module bitco_ctrl (
         st_frame_next  = 1'b0;
 
         if (!testing) begin
-            if (st_start) begin
+            if (start_held) begin
                 testing_next = 1'b1;
                 phase_next   = 7'd0;
             end
@@ -133,7 +160,8 @@ module bitco_ctrl (
             cmp_en_next = (phase_next >= ENABLE_EDGE && phase_next < STEP_EDGE) || waiting_next;
         end else begin
             rst_cf_next = pd_next || rst_req || hold_next != 0;
-            sel_next    = sel_req;
+            // on vcm in power-down, as in reset, so that the stop after a self-test moves sel once
+            sel_next    = pd_next ? SEL_VCM : sel_req;
             cmp_en_next = 1'b0;
         end
     end
@@ -170,13 +198,13 @@ module bitco_ctrl (
     end
 
     // OUTPUTS
-    // rst_n forces the reset state without waiting for a clock edge: the supply can ramp before
-    // clk runs, and a co-simulator that starts with rst_n already low delivers no falling edge.
-    assign pd       = pd_q || !rst_n;
-    assign rst_cf   = rst_cf_q || !rst_n;
-    assign sel      = rst_n ? sel_q : SEL_VCM;
-    assign cmp_en   = cmp_en_q && rst_n;
-    assign st_sdo   = report[8] && rst_n;
-    assign st_frame = st_frame_q && rst_n;
+    // rst_n and pgood force the reset state without waiting for a clock edge: the supply can ramp
+    // before clk runs, and a co-simulator that starts with rst_n already low delivers no falling edge.
+    assign pd       = pd_q || !chip_rst_n;
+    assign rst_cf   = rst_cf_q || !chip_rst_n;
+    assign sel      = chip_rst_n ? sel_q : SEL_VCM;
+    assign cmp_en   = cmp_en_q && chip_rst_n;
+    assign st_sdo   = report[8] && chip_rst_n;
+    assign st_frame = st_frame_q && chip_rst_n;
 
 endmodule

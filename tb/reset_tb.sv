@@ -7,6 +7,7 @@ module reset_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;    // low from time zero with no falling edge, as d_cosim starts it
+    logic       pgood = 1'b1;
     logic       pd_req, rst_req, st_start, cmp;
     logic [1:0] sel_req;
     logic       pd, rst_cf, cmp_en, st_sdo, st_frame;
@@ -20,7 +21,7 @@ module reset_tb;
     always #(PERIOD / 2.0) clk = !clk;
 
     bitco_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .pd_req(pd_req), .rst_req(rst_req), .sel_req(sel_req),
+        .clk(clk), .rst_n(rst_n), .pgood(pgood), .pd_req(pd_req), .rst_req(rst_req), .sel_req(sel_req),
         .st_start(st_start), .cmp(cmp),
         .pd(pd), .rst_cf(rst_cf), .sel(sel), .cmp_en(cmp_en), .st_sdo(st_sdo), .st_frame(st_frame)
     );
@@ -67,6 +68,14 @@ module reset_tb;
         @(posedge clk);
         #3.3 rst_n = 1'b1;
         random_inputs(2000);
+
+        // a supply not good for a while, with the inputs still moving
+        @(posedge clk);
+        #6.1 pgood = 1'b0;
+        random_inputs(30);
+        @(posedge clk);
+        #2.4 pgood = 1'b1;
+        random_inputs(1000);
 
         @(posedge clk);
         #1.7 rst_n = 1'b0;

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.logic import (COUNT_MAX, FRAME_LAUNCH, assemble, check_run, crossing_delay, expected_count, intent_failures,
-                           expected_pass, read_run, reset_unknowns, word_of)
+from measure.logic import (COUNT_MAX, FRAME_LAUNCH, assemble, check_run, controller_failures, crossing_delay,
+                           expected_count, intent_failures, expected_pass, read_run, reset_unknowns, word_of)
 from measure.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -182,13 +182,14 @@ def reset_copy(tmp_path, change=None):
     (root / "rtl/bitco_ctrl.sv").write_text(source)
     shutil.copy(ROOT / "rtl/bitco_clock_gate.sv", root / "rtl/bitco_clock_gate.sv")
     shutil.copy(ROOT / "tb/reset_tb.sv", root / "tb/reset_tb.sv")
+    shutil.copy(ROOT / "tb/bitco_ctrl_tb.sv", root / "tb/bitco_ctrl_tb.sv")
     return root
 
 
 @pytest.mark.parametrize("change, clean", [
     (None, True),
-    (("assign cmp_en   = cmp_en_q && rst_n;", "assign cmp_en   = cmp_en_q;"), False),
-    (("assign st_frame = st_frame_q && rst_n;", "assign st_frame = st_frame_q && rst_n ? 1'b1 : 1'bz;"), False),
+    (("assign cmp_en   = cmp_en_q && chip_rst_n;", "assign cmp_en   = cmp_en_q;"), False),
+    (("assign st_frame = st_frame_q && chip_rst_n;", "assign st_frame = st_frame_q && chip_rst_n ? 1'b1 : 1'bz;"), False),
 ])
 def test_reset_test_counts_unknown_outputs(tmp_path, change, clean):
     root = reset_copy(tmp_path, change)
@@ -200,6 +201,37 @@ def test_reset_test_that_does_not_compile_fails(tmp_path):
     root = reset_copy(tmp_path, ("endmodule", ""))
     with pytest.raises(MeasureError):
         reset_unknowns(tmp_path, root)
+
+
+# CONTROLLER TEST
+# The self-checking test must count a release that lets the first gated pulse reach the state, a short
+# st_start that is lost, and a pgood that does not reset.
+
+@pytest.mark.parametrize("change, clean", [
+    (None, True),
+    (("assign released = release_sync[1];", "assign released = release_sync[0];"), False),
+    (("            if (start_held) begin", "            if (st_start) begin"), False),
+    (("assign chip_rst_n = rst_n && pgood;", "assign chip_rst_n = rst_n;"), False),
+])
+def test_controller_test_counts_failures(tmp_path, change, clean):
+    root = reset_copy(tmp_path, change)
+    failures, lines = controller_failures(tmp_path, root)
+    assert (failures == 0) == clean
+    assert len(lines) == failures
+
+
+def test_controller_test_that_does_not_compile_fails(tmp_path):
+    root = reset_copy(tmp_path, ("endmodule", ""))
+    with pytest.raises(MeasureError):
+        controller_failures(tmp_path, root)
+
+
+def test_controller_test_without_its_result_fails(tmp_path):
+    root = reset_copy(tmp_path)
+    bench = root / "tb/bitco_ctrl_tb.sv"
+    bench.write_text(bench.read_text().replace('$display("failures = %0d", failures);', ""))
+    with pytest.raises(MeasureError):
+        controller_failures(tmp_path, root)
 
 
 # SETTINGS' INTENT

@@ -39,7 +39,7 @@ def body(text):
 # KIT LIBRARY
 
 def test_kit_pin_order_of_known_cells(pins):
-    assert pins["sky130_fd_sc_hd__dlclkp_1"] == ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
+    assert pins["sky130_fd_sc_hd__and2_1"] == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
     assert pins["sky130_fd_sc_hd__dfrtp_1"] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
 
 
@@ -62,10 +62,10 @@ def test_known_instance_takes_the_kit_pin_order(pins):
 
 
 def test_clock_gate_and_named_nets(pins):
-    gate = {"type": "sky130_fd_sc_hd__dlclkp_1", "connections": {"GCLK": [7], "GATE": [3], "CLK": [2]}}
+    gate = {"type": "sky130_fd_sc_hd__and2_1", "connections": {"X": [7], "B": [3], "A": [2]}}
     inverter = {"type": "sky130_fd_sc_hd__clkinv_1", "connections": {"A": [7], "Y": [8]}}
     text = write_spice(design(gate, inverter, flop(clk=7, d=8, q=6)), "top", pins, "top.json")
-    assert body(text) == ["x1 clk d vss vss vddd vddd gclk sky130_fd_sc_hd__dlclkp_1",
+    assert body(text) == ["x1 clk d vss vss vddd vddd gclk sky130_fd_sc_hd__and2_1",
                           "x2 gclk vss vss vddd vddd _n8 sky130_fd_sc_hd__clkinv_1",
                           "x3 gclk _n8 rst_n vss vss vddd vddd q1 sky130_fd_sc_hd__dfrtp_1"]
 

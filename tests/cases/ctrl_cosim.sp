@@ -10,25 +10,27 @@ vvss vss 0 0
 * STIMULUS
 vclk clk 0 pulse(0 1.8 5n 100p 100p 4.9n 10n)
 vrst_n rst_n 0 pwl(0 0 22n 0 22.1n 1.8)
+vpgood pgood 0 1.8
 vpd_req pd_req 0 1.8
 vrst_req rst_req 0 0
 vsel_req1 sel_req1 0 0
 vsel_req0 sel_req0 0 0
 vst_start st_start 0 pwl(0 0 57n 0 57.1n 1.8 82n 1.8 82.1n 0)
 
-* Stands in for the latch: it goes high on the decision after cmp_en rises (445 ns) and low
-* on the decision at the third edge after the step (495 ns), as a crossing 25 ns after the
-* step edge would give, so the expected frame is count 3 and pass 1.
-vcmp cmp 0 pwl(0 0 445.5n 0 445.6n 1.8 495.5n 1.8 495.6n 0)
+* st_start opens the stopped clock at 57.1 ns, in clk's high phase, and the test is accepted at the
+* third gated edge (75 ns). Stands in for the latch: it goes high on the decision after cmp_en
+* rises (455 ns) and low on the decision at the third edge after the step (505 ns), as a crossing
+* 25 ns after the step edge would give, so the expected frame is count 3 and pass 1.
+vcmp cmp 0 pwl(0 0 455.5n 0 455.6n 1.8 505.5n 1.8 505.6n 0)
 
 * CONTROLLER
-aadc [clk rst_n pd_req rst_req sel_req1 sel_req0 st_start cmp]
-+ [clk_d rst_n_d pd_req_d rst_req_d sel_req1_d sel_req0_d st_start_d cmp_d] to_digital
+aadc [clk rst_n pgood pd_req rst_req sel_req1 sel_req0 st_start cmp]
++ [clk_d rst_n_d pgood_d pd_req_d rst_req_d sel_req1_d sel_req0_d st_start_d cmp_d] to_digital
 .model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 
 * ngspice lowercases this path and does not expand environment variables in it, so the deck
 * runs from the project root after build/ctrl.vvp is compiled. A missing file is only a warning.
-actrl [clk_d rst_n_d pd_req_d rst_req_d sel_req1_d sel_req0_d st_start_d cmp_d]
+actrl [clk_d rst_n_d pgood_d pd_req_d rst_req_d sel_req1_d sel_req0_d st_start_d cmp_d]
 + [pd_d rst_cf_d sel1_d sel0_d cmp_en_d st_sdo_d st_frame_d] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["build/ctrl.vvp"] delay=10p
 
