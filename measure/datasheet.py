@@ -317,10 +317,11 @@ The controller `bitco_ctrl` drives pd, rst_cf, sel and cmp_en.
 
 | port | direction | function |
 |---|---|---|
-| clk | in | 100 MHz; gated inside while the part idles in power-down |
+| clk | in | 100 MHz; stopped at the controller's input in power-down with no self-test asked for |
 | rst_n | in | asynchronous reset, low active; pd and rst_cf are high while it is low |
+| pgood | in | from the IP's supply detector; while it is low the controller is reset as by rst_n |
 | pd_req, rst_req, sel_req[1:0] | in | mission power-down, Cf reset and input select, passed through outside the self-test |
-| st_start | in | starts a self-test; high over a rising clk edge, at least two edges after rst_n rises |
+| st_start | in | starts a self-test; its rise is held until the test starts, so a short pulse is enough; a request that ends while rst_n or pgood is low is dropped |
 | cmp | in | latch decision |
 | pd, rst_cf, sel[1:0], cmp_en | out | to the analog blocks, through kit buffers on vddd |
 | st_sdo, st_frame | out | serial report |"""
@@ -333,10 +334,13 @@ MODES = """| mode | pd | rst_cf | sel | state |
 
 Power-down leaves every capacitor at zero charge, so the gates start at vcm on release. In mission
 mode the controller passes pd_req, rst_req and sel_req through. It also holds rst_cf high while rst_n
-is low and for 25 clocks after every fall of pd, so a wake-up or a supply ramp starts from defined
-charge. sel may move one clock after rst_cf falls."""
+or pgood is low and for 25 clocks after every fall of pd, so a wake-up or a supply ramp starts from
+defined charge. sel may move one clock after rst_cf falls. In power-down with no self-test asked for
+the controller's clock is stopped and the controller sits in reset; pd_req falling starts the clock,
+and pd falls at the third rising clk edge after it, once the controller has left reset."""
 
-SELFTEST = """A self-test starts at the rising clk edge that finds st_start high. Clocks are counted from that edge.
+SELFTEST = """A self-test starts at a rising clk edge after st_start rises: the first one in mission mode, the third
+from power-down, where st_start starts the stopped clock. Clocks are counted from that edge.
 
 | phase | clocks | pd | rst_cf | sel | cmp_en | what happens |
 |---|---|---|---|---|---|---|

@@ -48,7 +48,7 @@ long for transistors, and the controller is placed and routed by the kit's stock
 | `latch` | xschem leaf: StrongARM with SR latch on vddd, clock gated by cmp_en | cells/latch.sch |
 | `bitco_amp`, `bitco` | SPICE tops, with estimated wire loads where nothing is drawn | spice/ |
 | `bitco_ctrl` | SystemVerilog controller, run in ngspice through d_cosim with Icarus | rtl/bitco_ctrl.sv |
-| `bitco_clock_gate` | the controller's latch-based clock gate, mapped to sky130_fd_sc_hd__dlclkp in synthesis | rtl/bitco_clock_gate.sv |
+| `bitco_clock_gate` | the controller's static clock gate, mapped to sky130_fd_sc_hd__and2_1 in synthesis | rtl/bitco_clock_gate.sv |
 | `bitco_ctrl` netlist | Yosys onto the kit's typical cells, written as SPICE for the power-down bench | flow/synth.tcl, flow/spice_netlist.py |
 | `bitco_ctrl` layout | the kit's stock OpenROAD flow at 100 MHz, slow and fast corners | flow/run.sh, flow/config.mk, flow/constraint.sdc |
 | `bitco_ota` | Verilog-A model of `ota` with its bias and CMFB, fitted at each corner | model/bitco_ota.va, measure/model.py |
@@ -182,10 +182,11 @@ the settled output.
 
 | port | direction | use |
 |---|---|---|
-| clk | in | 100 MHz; the controller gates its own clock while idle in power-down |
+| clk | in | 100 MHz; stopped at the controller's input in power-down with no self-test asked for |
 | rst_n | in | asynchronous reset; pd and rst_cf are high while it is low |
+| pgood | in | from the IP's supply detector; while it is low the controller is reset as by rst_n |
 | pd_req, rst_req, sel_req[1:0] | in | mission power-down, Cf reset and input select, passed through outside the self-test |
-| st_start | in | starts a self-test; must be high over a rising clk edge at least two edges after rst_n rises |
+| st_start | in | starts a self-test; its rise is held until the test starts, so a short pulse is enough |
 | cmp | in | latch decision |
 | pd, rst_cf, sel[1:0], cmp_en | out | to the analog blocks through kit buffers on vddd |
 | st_sdo, st_frame | out | serial report: count[7:0] MSB first, then pass, while st_frame is high |
@@ -204,8 +205,12 @@ and a mission wake-up, on four model settings kept in tests/cases/model/: a typi
 a slow one (count past 4), one with 0.5 V of offset that never crosses zero (count 255) and one with
 no useful transconductance (low before the step, count 0). It computes each report from the model
 output's own zero crossing in the same run and counts every wrong count, pass bit or frame as a
-failure; it also runs the Icarus reset test tb/reset_tb.sv. The clock gate is mapped to the kit's
-sky130_fd_sc_hd__dlclkp, so that the flow's timing checks its enable, and the flow bench prints the
+failure; it also runs the Icarus reset test tb/reset_tb.sv. In power-down with no self-test asked
+for, the controller's clock stops in a static gate (a kit AND gate), whose enable opens at any phase of
+clk when pd_req falls or st_start rises. The controller sits in reset while the gate is closed and
+leaves it through a two-flop synchroniser on the gated clock, so that a short first pulse reaches no
+state flop; tb/bitco_ctrl_tb.sv moves pd_req and st_start through sixteen phases of clk. The flow
+bench prints the
 worst setup and hold slack of the routed controller at slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) cells with a 5% derate, each corner timed alone, and its routing, DRC and antenna
 violations.
