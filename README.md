@@ -205,7 +205,8 @@ and a mission wake-up, on four model settings kept in tests/cases/model/: a typi
 a slow one (count past 4), one with 0.5 V of offset that never crosses zero (count 255) and one with
 no useful transconductance (low before the step, count 0). It computes each report from the model
 output's own zero crossing in the same run and counts every wrong count, pass bit or frame as a
-failure; it also runs the Icarus reset test tb/reset_tb.sv. In power-down with no self-test asked
+failure. It also runs two Icarus tests: the reset test tb/reset_tb.sv, and the controller's
+self-checking test tb/bitco_ctrl_tb.sv, whose failures it adds to its count. In power-down with no self-test asked
 for, the controller's clock stops in a static gate (a kit AND gate), whose enable opens at any phase of
 clk when pd_req falls or st_start rises. The controller sits in reset while the gate is closed and
 leaves it through a two-flop synchroniser on the gated clock, so that a short first pulse reaches no
