@@ -19,14 +19,7 @@ xben cmp_en_a 0 0 vddd vddd cmp_en sky130_fd_sc_hd__buf_2
 xbsdo st_sdo_a 0 0 vddd vddd st_sdo sky130_fd_sc_hd__buf_2
 xbframe st_frame_a 0 0 vddd vddd st_frame sky130_fd_sc_hd__buf_2
 
-* CLOCK
-.param clock_start = 5n
-vclk clk_s 0 pulse(0 {vddd} {clock_start} 100p 100p 4.9n 10n)
-* The clock driver is the bench's, on a supply of its own, so that vddd holds only the IP's current.
-vclock_sup clock_sup 0 {vddd}
-xbclk clk_s 0 0 clock_sup clock_sup clk sky130_fd_sc_hd__clkbuf_4
-
 * DEVICE
-xdut vdda vddd 0 iref vcm vinp vinn vrefp vrefn outp outn pd rst_cf sel1 sel0 clk cmp_en cmp bitco
+xdut vdda vddd 0 iref vcm vinp vinn vrefp vrefn outp outn pd rst_cf sel1 sel0 clk cmp_en cmp pgood bitco
 cloadp outp 0 2p
 cloadn outn 0 2p

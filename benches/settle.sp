@@ -32,7 +32,7 @@ rinp vin_s vinp 100
 rinn vin_s vinn 100
 
 * DEVICE
-xdut vdda vddd 0 iref vcm vinp vinn vrefp vrefn outp outn pd rst_cf sel1 sel0 clk cmp_en cmp bitco
+xdut vdda vddd 0 iref vcm vinp vinn vrefp vrefn outp outn pd rst_cf sel1 sel0 clk cmp_en cmp pgood bitco
 cloadp outp 0 2p
 cloadn outn 0 2p
 

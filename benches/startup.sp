@@ -1,4 +1,4 @@
-bitco start-up: supplies ramp from zero with power-down released, rst_req low
+bitco start-up: vdda ramps from zero with vddd up, the controller running and power-down released
 .include spice/bitco_amp.spice
 .include spice/bitco.spice
 .include benches/common.spice
@@ -6,19 +6,26 @@ bitco start-up: supplies ramp from zero with power-down released, rst_req low
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
-* Both supplies and the reference's own supply ramp over {ramp}; vcm and the test levels are there from
-* zero. A power-on reset holds rst_n low until the ramp has ended.
+* vddd is up and rst_n high from the start. vdda and the reference's own supply ramp from zero over
+* {ramp}; vcm and the test levels are there from zero.
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
-vddd vddd 0 pwl(0 0 {ramp} {vddd})
+vddd vddd 0 {vddd}
 vsup_ref sup_ref 0 pwl(0 0 {ramp} {vdd})
-vrstn rst_n 0 pwl(0 0 {ramp + 20n} 0 {ramp + 20.1n} {vddd})
+vrstn rst_n 0 {vddd}
 
-* CLOCK START
-* The controller sits in reset through the ramp, so the clock starts at its end. A clock during
-* the ramp would only cost run time.
-.param clock_start = {ramp + 5n}
+* CLOCK
+* On the 1 us ramp the clock runs from 5 ns. On slower ramps it starts where vdda passes clock_v,
+* below every corner's falling pgood trip, where pgood holds the controller in reset, to keep the
+* run short. The sine into the kit buffer gives the buffer's own edges without a breakpoint at
+* each of them, which halves the run time against a pulse source.
+.param clock_v = 1.0
+.param clock_start = {ramp > 10u ? ramp * clock_v / vdd : 5n}
+vclk clk_s 0 sin({vddd / 2} {vddd / 2} 100meg {clock_start} 0 -90)
+vclock_sup clock_sup 0 {vddd}
+xbclk clk_s 0 0 clock_sup clock_sup clk sky130_fd_sc_hd__clkbuf_4
 
 * REQUESTS
+* Mission mode with the signal selected: no power-down, no reset, no self-test.
 vpdreq pd_req 0 0
 vrstreq rst_req 0 0
 vselreq1 sel_req1 0 0
@@ -31,8 +38,8 @@ rinp vin_s vinp 100
 rinn vin_s vinn 100
 
 .csparam stop = {ramp + 1.5u}
-* Steps of up to a thousandth of the ramp, so that each step moves the supplies by 2 mV at most (1 ns
-* on the 1 us ramp, 100 ns on the 100 us one). Past the ramp the clock's edges set the step.
+* Steps of up to a thousandth of the ramp, so that each step moves vdda by 2 mV at most (1 ns on the
+* 1 us ramp, 100 ns on the 100 us one). Once the clock runs its edges set the step.
 .csparam step = {ramp / 1000}
 
 * KLU, faster than ngspice's default Sparse 1.3 here, at the same tolerances
@@ -42,8 +49,8 @@ rinn vin_s vinn 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
+save v(vdda) v(pgood) v(pd) v(rst_cf) v(outp) v(outn)
 tran 100p $&stop 0 $&step
-wrdata startup.txt v(outp) v(outn)
+wrdata startup.txt v(vdda) v(pgood) v(pd) v(rst_cf) v(outp) v(outn)
 .endc
 .end

@@ -10,6 +10,12 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vsup_ref sup_ref 0 {vdd}
 
+* CLOCK
+* The clock driver is the bench's, on a supply of its own, so that vddd holds only the IP's current.
+vclk clk_s 0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
+vclock_sup clock_sup 0 {vddd}
+xbclk clk_s 0 0 clock_sup clock_sup clk sky130_fd_sc_hd__clkbuf_4
+
 * REQUESTS
 * Self-tests start at 55 ns and 1005 ns from mission power-down; a request in the two clocks after
 * rst_n rises is not seen, because the controller is still leaving reset. At 2000 ns the mission wakes with

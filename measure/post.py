@@ -301,13 +301,38 @@ def system(folder):
     return result
 
 
-def startup(folder):
+def start_sequence(folder, supply):
+    """Output common mode at the end of a supply ramp, and the sequence that led there: the supply
+    at which pgood rose for the last time, and the controller's wake hold from pd's fall after it
+    to rst_cf's. Fails unless pd was still high when pgood rose."""
     table = read_table(folder / "startup.txt")
     t = column(table, "time")
+    good = column(table, "v(pgood)")
+    level = good[-1] / 2
+    if level < 0.3:
+        raise MeasureError(f"pgood ends at {good[-1]:.4g} V, not high")
+    rises = rising_edges(t, good, level)
+    if rises.size == 0:
+        raise MeasureError("pgood never rises")
+    rise = rises[-1]
+    if np.interp(rise, t, column(table, "v(pd)")) < level:
+        raise MeasureError("pd was already low when pgood rose")
+    release = crossing_time(t, column(table, "v(pd)"), level, rising=False, after=rise)
+    hold_end = crossing_time(t, column(table, "v(rst_cf)"), level, rising=False, after=release)
     common = (column(table, "v(outp)") + column(table, "v(outn)")) / 2
     offset = mean_over(t, common, t[-1] - 50e-9, t[-1]) - OUTPUT_COMMON_MODE
     return {"vocm_error_mv": 1e3 * abs(offset), "vocm_offset_mv": 1e3 * offset,
-            "vod_mv": 1e3 * mean_over(t, differential(table), t[-1] - 50e-9, t[-1])}
+            "vod_mv": 1e3 * mean_over(t, differential(table), t[-1] - 50e-9, t[-1]),
+            "pgood_rise_v": float(np.interp(rise, t, column(table, f"v({supply})"))),
+            "hold_ns": 1e9 * (hold_end - release)}
+
+
+def startup(folder):
+    return start_sequence(folder, "vdda")
+
+
+def vddd_last(folder):
+    return start_sequence(folder, "vddd")
 
 
 # Each shifter of the lshift bench: input, output, and the supplies that set their logic levels
@@ -391,8 +416,8 @@ def pgood(folder):
 
 
 BENCHES = {"settle": settle, "wake": wake, "pd": pd, "supply": supply, "dcgain": dcgain, "margins": margins, "otagain": otagain, "loop": loop,
-           "cmloop": cmloop, "ac": ac, "system": system, "startup": startup, "lshift": lshift,
-           "pgood": pgood}
+           "cmloop": cmloop, "ac": ac, "system": system, "startup": startup,
+           "vddd_last": vddd_last, "lshift": lshift, "pgood": pgood}
 
 
 def report(figures):

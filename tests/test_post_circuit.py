@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.post import (differential, edge_after, lshift, main, pd, pgood, report, settle, startup,
-                          step_settling, supply, supply_average, system, wake)
+                          step_settling, supply, supply_average, system, vddd_last, wake)
 from measure.waves import MeasureError, read_table
 
 NS = 1e-9
@@ -343,11 +343,19 @@ def test_supply_bad_tables_fail(tmp_path):
 
 # START-UP
 
-def startup_table(folder, outp, outn):
+def startup_table(folder, outp, outn, supply="v(vdda)", good=800, release=830, hold_end=1080, drop=None):
+    """A supply ramp over 1 us, pgood rising at `good` ns (and falling again at `drop` ns if given, then
+    rising at `good` + 100 ns), pd falling at `release` and rst_cf at `hold_end` ns, outputs rising to
+    outp and outn with a bump well before the end."""
     t = grid(2500 * NS, 1 * NS)
+    rises = [(good * NS, 1)] if drop is None else [(good * NS, 1), (drop * NS, 0), ((drop + 100) * NS, 1)]
     rise = 1 - np.exp(-t / (100 * NS))
     bump = np.where((t > 1500 * NS) & (t < 1600 * NS), 0.05, 0)
-    write_table(folder, "startup.txt", {"time": t, "v(outp)": outp * rise + bump, "v(outn)": outn * rise})
+    write_table(folder, "startup.txt", {
+        "time": t, supply: np.clip(t / (1000 * NS), 0, 1) * HIGH, "v(pgood)": sample(t, logic(rises)),
+        "v(pd)": sample(t, logic([(release * NS, 0)], start=1)),
+        "v(rst_cf)": sample(t, logic([(hold_end * NS, 0)], start=1)),
+        "v(outp)": outp * rise + bump, "v(outn)": outn * rise})
     return folder / "startup.txt"
 
 
@@ -357,6 +365,8 @@ def test_startup_common_mode_above(tmp_path):
     assert result["vocm_error_mv"] == pytest.approx(5, abs=1e-3)
     assert result["vocm_offset_mv"] == pytest.approx(5, abs=1e-3)
     assert result["vod_mv"] == pytest.approx(30, abs=1e-3)
+    assert result["pgood_rise_v"] == pytest.approx(0.8 * HIGH, abs=2e-3)
+    assert result["hold_ns"] == pytest.approx(250, abs=0.1)
 
 
 def test_startup_common_mode_below_and_negative_vod(tmp_path):
@@ -367,6 +377,38 @@ def test_startup_common_mode_below_and_negative_vod(tmp_path):
     assert result["vod_mv"] == pytest.approx(-10, abs=1e-3)
 
 
+def test_startup_takes_the_last_rise_of_pgood(tmp_path):
+    startup_table(tmp_path, 0.9, 0.9, good=500, drop=600, release=730, hold_end=1030)
+    result = startup(tmp_path)
+    assert result["pgood_rise_v"] == pytest.approx(0.7 * HIGH, abs=2e-3)
+    assert result["hold_ns"] == pytest.approx(300, abs=0.1)
+
+
+def test_vddd_last_reads_vddd(tmp_path):
+    startup_table(tmp_path, 0.9, 0.9, supply="v(vddd)", good=400, release=430, hold_end=680)
+    result = vddd_last(tmp_path)
+    assert result["pgood_rise_v"] == pytest.approx(0.4 * HIGH, abs=2e-3)
+    assert result["hold_ns"] == pytest.approx(250, abs=0.1)
+    with pytest.raises(MeasureError):
+        startup(tmp_path)
+
+
+def test_startup_sequence_out_of_order_fails(tmp_path):
+    startup_table(tmp_path, 0.9, 0.9, good=800, release=700)
+    with pytest.raises(MeasureError):
+        startup(tmp_path)
+    startup_table(tmp_path, 0.9, 0.9, good=800, release=830, hold_end=820)
+    with pytest.raises(MeasureError):
+        startup(tmp_path)
+
+
+def test_startup_without_pgood_fails(tmp_path):
+    path = startup_table(tmp_path, 0.9, 0.9)
+    rewrite(path, lambda table: {**table, "v(pgood)": np.zeros_like(table["time"])})
+    with pytest.raises(MeasureError):
+        startup(tmp_path)
+
+
 def test_startup_bad_tables_fail(tmp_path):
     with pytest.raises(MeasureError):
         startup(tmp_path)
@@ -375,7 +417,7 @@ def test_startup_bad_tables_fail(tmp_path):
     with pytest.raises(MeasureError):
         startup(tmp_path)
     path = startup_table(tmp_path, 0.92, 0.89)
-    garble(path, 2000)
+    garble(path, 40)
     with pytest.raises(MeasureError):
         startup(tmp_path)
 
