@@ -47,10 +47,11 @@ cloadn outn 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdda) i(vddd) v(clk) v(xctrl.gclk) v(pd) v(rst_cf) v(cmp_en)
+* vcm_src, in common.spice, feeds the vcm pin through 100 Ohm; its current is the pin's.
+save i(vdda) i(vddd) i(vcm_src) v(clk) v(xctrl.gclk) v(pd) v(rst_cf) v(cmp_en)
 * Steps of 50 ps keep the clock edges' charge on vddd within 0.5% of a 20 ps run; 200 ps steps read 5% high.
 tran 20p 200n 0 50p
-wrdata current.txt i(vdda) i(vddd)
+wrdata current.txt i(vdda) i(vddd) i(vcm_src)
 wrdata controller.txt v(clk) v(xctrl.gclk) v(pd) v(rst_cf) v(cmp_en)
 .endc
 .end

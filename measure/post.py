@@ -65,10 +65,15 @@ def wake(folder):
     return result
 
 
-def supply_average(folder, name, start, stop):
+def source_average(folder, name, labels, start, stop):
+    """Mean current in A that each source in labels drives out of its positive terminal."""
     table = read_table(folder / name)
     t = column(table, "time")
-    return {label: -mean_over(t, column(table, f"i({label})"), start, stop) * 1e6 for label in ("vdda", "vddd")}
+    return {label: -mean_over(t, column(table, f"i({label})"), start, stop) for label in labels}
+
+
+def supply_average(folder, name, start, stop):
+    return {label: current * 1e6 for label, current in source_average(folder, name, ("vdda", "vddd"), start, stop).items()}
 
 
 # The controller leaves reset two gated clocks after rst_n rises at 20 ns and then stops its clock.
@@ -101,10 +106,11 @@ def controller_settled(folder, start, stop):
 
 
 def pd(folder):
+    """Each supply's current and their sum, and the current into the vcm pin (positive into the IP)."""
     controller_settled(folder, *PD_WINDOW)
-    current = supply_average(folder, "current.txt", *PD_WINDOW)
-    return {"i_vdda_ua": current["vdda"], "i_vddd_ua": current["vddd"],
-            "i_total_ua": current["vdda"] + current["vddd"]}
+    current = source_average(folder, "current.txt", ("vdda", "vddd", "vcm_src"), *PD_WINDOW)
+    return {"i_vdda_ua": current["vdda"] * 1e6, "i_vddd_ua": current["vddd"] * 1e6,
+            "i_total_ua": (current["vdda"] + current["vddd"]) * 1e6, "i_vcm_na": current["vcm_src"] * 1e9}
 
 
 def supply(folder):

@@ -233,15 +233,19 @@ def test_wake_bad_tables_fail(tmp_path):
 
 # SUPPLY CURRENT
 
-def current_table(folder, vdda, vddd, stop=500 * NS, surge_ns=20):
-    """Currents as ngspice gives them, negative out of each supply's positive terminal."""
+def current_table(folder, vdda, vddd, stop=500 * NS, surge_ns=20, vcm=None):
+    """Currents as ngspice gives them, negative out of each supply's positive terminal, and vcm_src's
+    if vcm is given."""
     t = grid(stop, 0.5 * NS)
     surge = 40e-6 * np.exp(-t / (surge_ns * NS))
     ripple = 0.2e-6 * np.sin(2 * np.pi * t / (10 * NS))
     # clock spikes of 20 uA over 1 ns at 5 ns past every 10 ns, 1 uA on average
     spikes = 20e-6 * np.clip(1 - np.abs((t % (10 * NS)) - 5 * NS) / (0.5 * NS), 0, None)
-    write_table(folder, "current.txt", {"time": t, "i(vdda)": -(vdda + surge + ripple),
-                                        "i(vddd)": -(vddd + spikes)})
+    columns = {"time": t, "i(vdda)": -(vdda + surge + ripple), "i(vddd)": -(vddd + spikes)}
+    if vcm is not None:
+        # the outputs' clamps draw a decaying surge from vcm as the gates settle
+        columns["i(vcm_src)"] = -(vcm + 1e-9 * np.exp(-t / (surge_ns * NS)) + 0.05 * vcm * np.sin(2 * np.pi * t / (10 * NS)))
+    write_table(folder, "current.txt", columns)
     return folder / "current.txt"
 
 
@@ -259,9 +263,9 @@ def controller_table(folder, gated_edges=4, stop=200 * NS, clock_stops=None, cha
     return folder / "controller.txt"
 
 
-def pd_tables(folder, vdda, vddd, stop=200 * NS, **controller):
+def pd_tables(folder, vdda, vddd, stop=200 * NS, vcm=0.085e-9, **controller):
     controller_table(folder, stop=stop, **controller)
-    return current_table(folder, vdda, vddd, stop=stop, surge_ns=4)
+    return current_table(folder, vdda, vddd, stop=stop, surge_ns=4, vcm=vcm)
 
 
 def test_pd_currents_of_known_value(tmp_path):
@@ -270,6 +274,14 @@ def test_pd_currents_of_known_value(tmp_path):
     assert result["i_vdda_ua"] == pytest.approx(0.35, abs=1e-4)
     assert result["i_vddd_ua"] == pytest.approx(1.12, abs=1e-4)
     assert result["i_total_ua"] == pytest.approx(1.47, abs=1e-4)
+    assert result["i_vcm_na"] == pytest.approx(0.085, abs=1e-4)
+
+
+def test_pd_vcm_current_keeps_its_sign(tmp_path):
+    pd_tables(tmp_path, 0.35e-6, 0.12e-6, vcm=-0.2e-9)
+    result = pd(tmp_path)
+    assert result["i_vcm_na"] == pytest.approx(-0.2, abs=1e-4)
+    assert result["i_vdda_ua"] == pytest.approx(0.35, abs=1e-4)
 
 
 @pytest.mark.parametrize("controller", [
@@ -301,6 +313,10 @@ def test_pd_bad_tables_fail(tmp_path):
         pd(tmp_path)
     path = pd_tables(tmp_path, 0.35e-6, 0.12e-6)
     drop_column(path, "i(vddd)")
+    with pytest.raises(MeasureError):
+        pd(tmp_path)
+    path = pd_tables(tmp_path, 0.35e-6, 0.12e-6)
+    drop_column(path, "i(vcm_src)")
     with pytest.raises(MeasureError):
         pd(tmp_path)
     path = pd_tables(tmp_path, 0.35e-6, 0.12e-6)
