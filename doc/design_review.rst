@@ -181,7 +181,7 @@ Review of the first circuit
 Review of the built IP
 ----------------------
 
-D1 to D3 and D5, and P1 to P4, are not built yet: the level shifters, the vdda-good detector, the
+D1 to D3, and P1 to P3, are not built yet: the level shifters, the vdda-good detector, the
 static clock gate and the rows that judge them come with the IP's edges, the next step of the plan.
 Until then D1 and D2 stand in signoff/pending as unmet.
 
@@ -239,9 +239,14 @@ Until then D1 and D2 stand in signoff/pending as unmet.
      - In power-down vcasn is clamped to vdda, and M10 lifts the common source, which opens a path
        through the lvt pair into vcm.
      - negligible: 0.085 nA into vcm against 159 nA from vdda (extracted core, ff_hot, 85 C)
-     - None for this path. The paths that carry the analog's power-down current are to be found
-       and brought to 0.12 uA with the IP's edges.
-     - Planned: the pd bench printing vdda, vddd and the vcm pin apart.
+     - None for this path. The analog's 159 nA went through three pfet_01v8 of 1/0.15, off with
+       the supply across them: the pd inverters of bias and ota and the kick inverter of bias,
+       52 nA each. The bias's pd inverter is now 2.5/0.35 and its kick inverter a pfet_01v8_hvt,
+       which leaves 54.6 nA at ff_hot, 85 C, 52.3 nA of it the ota's pd inverter
+       (``signoff sim signoff/bitco.toml pd --corner ff_hot --at temp=85``, extracted core;
+       doc/failures/pd-short-pfet-leakage.md).
+     - The pd bench prints vdda, vddd and the vcm pin apart (``pd.i_vdda_ua``, ``pd.i_vddd_ua``,
+       ``pd.i_vcm_na``): 0.119 nA into vcm at ff_hot, 85 C.
    * - D6
      - CI took 40 min 44 s on a clean clone against its 30-minute aim. In the kit's compatibility
        mode ngspice's dc sweep does not converge from the previous point for this amplifier, so
@@ -294,7 +299,8 @@ Until then D1 and D2 stand in signoff/pending as unmet.
      - project goal
      - One budget line an item: analog 0.12 uA, detector 0.05, shifters and latch 0.02,
        controller 0.11.
-     - Planned: the pd rows printing each supply and the vcm pin apart.
+     - The pd rows print each supply and the vcm pin apart; the analog's line is met at 0.0546 uA
+       (the D5 run: ff_hot, 85 C, extracted core).
    * - P5
      - A second full configuration, five block configurations and a clocked 100 us ramp in two
        supply orders can't fit a 20-minute CI a configuration, and the variant's binding rows need
