@@ -12,7 +12,8 @@ vsup_ref sup_ref 0 {vdd}
 
 * REQUESTS
 * rst_n rises at 20 ns, as a chip's reset would release the controller; power-down requested, vcm
-* selected, no self-test. The controller leaves reset two gated clocks later and then stops its clock.
+* selected, no self-test. The controller then stops its clock and sits in reset. With vddd at 0 V the
+* controller and the bench's clock are off, and pgood holds the analog in power-down.
 vrstn rst_n 0 pwl(0 0 20n 0 20.1n {vddd})
 vpdreq pd_req 0 {vddd}
 vrstreq rst_req 0 0
@@ -48,10 +49,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * vcm_src, in common.spice, feeds the vcm pin through 100 Ohm; its current is the pin's.
-save i(vdda) i(vddd) i(vcm_src) v(clk) v(xctrl.gclk) v(pd) v(rst_cf) v(cmp_en)
+save i(vdda) i(vddd) i(vcm_src) v(clk) v(xctrl.gclk) v(pd) v(rst_cf) v(cmp_en) v(vdda) v(vddd)
++ v(xdut.pd_a) v(xdut.rst_cf_a)
 * Steps of 50 ps keep the clock edges' charge on vddd within 0.5% of a 20 ps run; 200 ps steps read 5% high.
 tran 20p 200n 0 50p
 wrdata current.txt i(vdda) i(vddd) i(vcm_src)
 wrdata controller.txt v(clk) v(xctrl.gclk) v(pd) v(rst_cf) v(cmp_en)
+wrdata analog.txt v(vdda) v(vddd) v(xdut.pd_a) v(xdut.rst_cf_a)
 .endc
 .end

@@ -259,16 +259,20 @@ released."""
 DIAGRAM = """```
               vbn_tail, vbp_load, vbp_cas
  iref --> [ bias ] ------------------------+
- pd ----> [      ]                         v
+          [      ] <-- pd_a                v
                                    +---------------+  outp, outn   +-------+
  vcm ----------------------------->| ota           |------+------->| latch |--- cmp ---+
                                    | pair, M10,    |      |        +-------+           |
                   ginp, ginn       | cascodes,     |      |          ^ clk, cmp_en     |
  vinp, vinn --> [ scnet      ] --->| load, CMFB    |      |          |                 v
- vrefp, vrefn-> [ Cin, Cf,   ] <---+---------------+------+     +-------------------------+
- vcm ---------> [ select,    ] <-- rst_cf, sel, pd -------------| bitco_ctrl (SystemVerilog)|--> st_sdo
-                [ Cf reset   ]                                  | clk 100 MHz               |--> st_frame
-                                                                +-------------------------+
+ vrefp, vrefn-> [ Cin, Cf,   ] <---+---------------+------+     +---------------------------+
+ vcm ---------> [ select,    ] <-- pd_a, rst_cf_a, sel_a        | bitco_ctrl (SystemVerilog)|--> st_sdo
+                [ Cf reset   ]          ^                       | clk 100 MHz, static gate  |--> st_frame
+                                 +------+-------+  pd, rst_cf,  +---------------------------+
+          vdda, vddd --> [pgood]-| lshift x4    |<-- sel -----------|      ^ pgood
+                         [     ]-| vddd to vdda |                          |
+                             |   +--------------+                          |
+                             +--> [ lshift, vdda to vddd ] ----------------+
 ```
 
 | block | contents | view |
@@ -277,7 +281,9 @@ DIAGRAM = """```
 | `bias` | switched reference, mirrors, load replica, cascode gate, wake one-shot, clamps | schematic |
 | `scnet` | Cin and Cf (MIM, 1 pF a side), input select, Cf reset | schematic |
 | `latch` | StrongARM comparator with SR output latch, on vddd | schematic |
-| `bitco_ctrl` | sequencer, wake hold, clock counter, pass bit, serial port | SystemVerilog |"""
+| `lshift` | level shifter with no static current and a hold input, one a control signal | schematic |
+| `pgood` | self-biased vdda-good detector that also senses vddd, with hysteresis | schematic |
+| `bitco_ctrl` | static clock entry, release synchroniser, sequencer, wake hold, clock counter, pass bit, serial port | SystemVerilog |"""
 
 SUMMARY_NOTES = """- typ is the tt corner. min and max run over tt, ss_cold and ff_hot, with the corner that gives each in
   brackets. Where a corner runs several variants (see the conditions below), typ shows the worst of them.
@@ -292,19 +298,20 @@ SUMMARY_NOTES = """- typ is the tt corner. min and max run over tt, ss_cold and 
 PINS = """| pin | direction | level | function |
 |---|---|---|---|
 | vdda | supply | 1.62 to 1.98 V | analog supply |
-| vddd | supply | 1.62 to 1.98 V | latch and controller supply |
+| vddd | supply | 1.62 to 1.98 V | latch, controller and shifter inputs; either supply may be the higher and either may come up first |
 | vss | ground | 0 V | common ground |
 | iref | in | 10 uA | reference current into the IP |
 | vcm | in | 0.9 V | common-mode reference of the CMFB, the input select and the power-down clamps |
 | vinp, vinn | in | analog | signal inputs, sampled onto Cin |
 | vrefp, vrefn | in | 1.0 V, 0.8 V | self-test levels |
 | outp, outn | out | 0.7 to 1.1 V | amplifier outputs, 2 pF each |
-| pd | in | vddd logic | power-down, high to power down |
-| rst_cf | in | vddd logic | shorts Cf and holds the amplifier in unity feedback |
-| sel1, sel0 | in | vddd logic | Cin bottom plates, see the table below |
+| pd | in | vddd logic | power-down, high to power down; reaches vdda through a level shifter |
+| rst_cf | in | vddd logic | shorts Cf and holds the amplifier in unity feedback; through a level shifter |
+| sel1, sel0 | in | vddd logic | Cin bottom plates, see the table below; through level shifters |
 | clk | in | vddd logic | latch clock, 100 MHz |
 | cmp_en | in | vddd logic | latch enable |
 | cmp | out | vddd logic | latch decision, high when outp is above outn |
+| pgood | out | vddd logic | both supplies good; low while vdda is below the detector's trip or vddd is absent |
 
 | sel1 sel0 | Cin bottom plates |
 |---|---|
@@ -328,6 +335,7 @@ The controller `bitco_ctrl` drives pd, rst_cf, sel and cmp_en.
 
 MODES = """| mode | pd | rst_cf | sel | state |
 |---|---|---|---|---|
+| supply not good | any | any | any | pgood low: the detector forces pd and rst_cf high on the vdda side, so the analog is in power-down, and the controller is reset |
 | power-down | 1 | any | any | bias off with every bias node clamped, outputs clamped to vcm, Cf shorted, Cin bottom plates on vcm |
 | sample | 0 | 1 | signal | Cin samples the input while the amplifier sits in unity feedback |
 | amplify | 0 | 0 | vcm | the charge moves onto Cf, so the output holds the sampled differential input times Cin/Cf = 1 |
@@ -337,7 +345,25 @@ mode the controller passes pd_req, rst_req and sel_req through. It also holds rs
 or pgood is low and for 25 clocks after every fall of pd, so a wake-up or a supply ramp starts from
 defined charge. sel may move one clock after rst_cf falls. In power-down with no self-test asked for
 the controller's clock is stopped and the controller sits in reset; pd_req falling starts the clock,
-and pd falls at the third rising clk edge after it, once the controller has left reset."""
+and pd falls at the third rising clk edge after it, once the controller has left reset.
+
+vdda and vddd are independent. Each may lie anywhere from 1.62 to 1.98 V, either may be the higher, and
+either may come up first. pd, rst_cf, sel1 and sel0 cross into vdda through level shifters that draw no
+static current, and pgood crosses back into vddd through a fifth. Until vdda is above the detector's trip
+and vddd is present, the detector holds pd and rst_cf high on the vdda side, so the analog sits in
+power-down with Cf shorted whatever the vddd side reads, and pgood low resets the controller. When both
+supplies are good the controller leaves reset and, with pd_req low, runs its 25-clock wake hold before
+rst_cf falls. A supply ramp with power-down released therefore ends as a wake-up does.
+
+The power-down current is budgeted an item at a time, at 85 C and any vddd, for a whole-IP goal of
+0.3 uA against the 1 uA limit:
+
+| item | supply | budget |
+|---|---|---|
+| analog blocks (ota, bias, scnet) | vdda | 0.12 uA |
+| supply detector | vdda | 0.05 uA |
+| shifters and latch | vdda, vddd | 0.02 uA |
+| controller, clock stopped at its input | vddd | 0.11 uA |"""
 
 SELFTEST = """A self-test starts at a rising clk edge after st_start rises: the first one in mission mode, the third
 from power-down, where st_start starts the stopped clock. Clocks are counted from that edge.

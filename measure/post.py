@@ -76,7 +76,7 @@ def supply_average(folder, name, start, stop):
     return {label: current * 1e6 for label, current in source_average(folder, name, ("vdda", "vddd"), start, stop).items()}
 
 
-# The controller leaves reset two gated clocks after rst_n rises at 20 ns and then stops its clock.
+# The controller's gate passes the clock while rst_n is low, then stops it with the controller in reset.
 PD_WINDOW = (100e-9, 200e-9)
 RELEASE_EDGES = 2
 
@@ -105,9 +105,29 @@ def controller_settled(folder, start, stop):
             raise MeasureError(f"{name} leaves its power-down level in the window")
 
 
+# Below this vddd the controller and the bench's clock are off and only the analog side is checked.
+VDDD_OFF = 0.1
+
+
+def analog_held(folder, start, stop):
+    """Fails unless pd and rst_cf stay high on the vdda side of the shifters through the window.
+    Returns the mean vddd there."""
+    table = read_table(folder / "analog.txt")
+    t = column(table, "time")
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise MeasureError(f"no samples from {start:.4g} to {stop:.4g} s")
+    level = column(table, "v(vdda)")[inside].min() / 2
+    for name in ("v(xdut.pd_a)", "v(xdut.rst_cf_a)"):
+        if column(table, name)[inside].min() < level:
+            raise MeasureError(f"{name} leaves its power-down level in the window")
+    return mean_over(t, column(table, "v(vddd)"), start, stop)
+
+
 def pd(folder):
     """Each supply's current and their sum, and the current into the vcm pin (positive into the IP)."""
-    controller_settled(folder, *PD_WINDOW)
+    if analog_held(folder, *PD_WINDOW) > VDDD_OFF:
+        controller_settled(folder, *PD_WINDOW)
     current = source_average(folder, "current.txt", ("vdda", "vddd", "vcm_src"), *PD_WINDOW)
     return {"i_vdda_ua": current["vdda"] * 1e6, "i_vddd_ua": current["vddd"] * 1e6,
             "i_total_ua": (current["vdda"] + current["vddd"]) * 1e6, "i_vcm_na": current["vcm_src"] * 1e9}

@@ -263,8 +263,20 @@ def controller_table(folder, gated_edges=4, stop=200 * NS, clock_stops=None, cha
     return folder / "controller.txt"
 
 
-def pd_tables(folder, vdda, vddd, stop=200 * NS, vcm=0.085e-9, **controller):
+def analog_table(folder, vddd_level=HIGH, stop=200 * NS, changes=None):
+    """vdda and vddd steady, pd and rst_cf high on the vdda side unless changed."""
+    waves = {"xdut.pd_a": logic([], start=1), "xdut.rst_cf_a": logic([], start=1)}
+    for name, change in (changes or {}).items():
+        waves[name] = logic(change, start=1 - change[0][1])
+    t = grid(stop, 0.25 * NS, *(points[0] for points in waves.values()))
+    write_table(folder, "analog.txt", {"time": t, "v(vdda)": np.full_like(t, HIGH), "v(vddd)": np.full_like(t, vddd_level),
+                                       **{f"v({name})": sample(t, points) for name, points in waves.items()}})
+    return folder / "analog.txt"
+
+
+def pd_tables(folder, vdda, vddd, stop=200 * NS, vcm=0.085e-9, vddd_level=HIGH, analog=None, **controller):
     controller_table(folder, stop=stop, **controller)
+    analog_table(folder, vddd_level, stop=stop, changes=analog)
     return current_table(folder, vdda, vddd, stop=stop, surge_ns=4, vcm=vcm)
 
 
@@ -298,6 +310,23 @@ def test_pd_controller_not_settled_fails(tmp_path, controller):
         pd(tmp_path)
 
 
+def test_pd_with_vddd_off_reads_the_analog_side_alone(tmp_path):
+    pd_tables(tmp_path, 0.05e-6, 0.0, vddd_level=0.0, clock_stops=0.0, gated_edges=0)
+    result = pd(tmp_path)
+    assert result["i_vdda_ua"] == pytest.approx(0.05, abs=1e-4)
+    with pytest.raises(MeasureError):
+        pd_tables(tmp_path, 0.05e-6, 0.0, vddd_level=HIGH, clock_stops=0.0, gated_edges=0)
+        pd(tmp_path)
+
+
+@pytest.mark.parametrize("vddd_level", [0.0, HIGH])
+@pytest.mark.parametrize("analog", [{"xdut.pd_a": [(150 * NS, 0)]}, {"xdut.rst_cf_a": [(120 * NS, 0)]}])
+def test_pd_analog_side_released_fails(tmp_path, vddd_level, analog):
+    pd_tables(tmp_path, 0.35e-6, 0.12e-6, vddd_level=vddd_level, analog=analog)
+    with pytest.raises(MeasureError):
+        pd(tmp_path)
+
+
 def test_pd_short_run_fails(tmp_path):
     pd_tables(tmp_path, 0.35e-6, 0.12e-6, stop=150 * NS)
     with pytest.raises(MeasureError):
@@ -321,6 +350,10 @@ def test_pd_bad_tables_fail(tmp_path):
         pd(tmp_path)
     path = pd_tables(tmp_path, 0.35e-6, 0.12e-6)
     garble(path, 300)
+    with pytest.raises(MeasureError):
+        pd(tmp_path)
+    pd_tables(tmp_path, 0.35e-6, 0.12e-6)
+    drop_column(tmp_path / "analog.txt", "v(vddd)")
     with pytest.raises(MeasureError):
         pd(tmp_path)
 
