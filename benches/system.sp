@@ -17,8 +17,8 @@ vclock_sup clock_sup 0 {vddd}
 xbclk clk_s 0 0 clock_sup clock_sup clk sky130_fd_sc_hd__clkbuf_4
 
 * REQUESTS
-* Self-tests start at 55 ns and 1005 ns from mission power-down; a request in the two clocks after
-* rst_n rises is not seen, because the controller is still leaving reset. At 2000 ns the mission wakes with
+* Self-tests are asked for at 52 ns and 1002 ns from mission power-down. Each request starts the stopped
+* clock and is accepted at the third gated edge, at 75 ns and 1025 ns. At 2000 ns the mission wakes with
 * the signal selected, keeps rst_req until 290 ns after the wake, and moves sel to vcm at 300 ns.
 vrstn rst_n 0 pwl(0 0 20n 0 20.1n {vddd})
 vpdreq pd_req 0 pwl(0 {vddd} 2000n {vddd} 2000.1n 0)
