@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := ota bias scnet latch lshift
+CELLS := ota bias scnet latch lshift pgood
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := rtl/bitco_ctrl.sv rtl/bitco_clock_gate.sv
 VENV := build/venv

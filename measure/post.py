@@ -360,39 +360,174 @@ def lshift(folder):
 CORE_BAND = 1e-3
 
 
-def pgood(folder):
+def sweep_top(t, supply):
+    """Times of the second half of the plateau at the top of a 0 V to top to 0 V sweep, and the
+    indices of its first and last samples."""
+    high = supply.max()
+    if supply[0] > 0.1 * high:
+        raise MeasureError(f"the sweep starts at {supply[0]:.4g} V, not from 0 V")
+    plateau = np.flatnonzero(supply >= high - 1e-3)
+    if t[plateau[-1]] - t[plateau[0]] <= 0:
+        raise MeasureError("the supply does not stay at the top of the sweep")
+    return ((t[plateau[0]] + t[plateau[-1]]) / 2, t[plateau[-1]]), plateau[0], plateau[-1]
+
+
+def core_min(table):
     """Output common mode against vcm at the top of the vdda sweep, and the lowest vdda on the way up
     from which both outputs stay within CORE_BAND of their values at the top."""
-    table = read_table(folder / "pgood.txt")
     t, vdda = column(table, "time"), column(table, "v(vdda)")
     outputs = [column(table, "v(outp)"), column(table, "v(outn)")]
-    high = vdda.max()
-    if vdda[0] > 0.1 * high:
-        raise MeasureError(f"the sweep starts at {vdda[0]:.4g} V, not from 0 V")
-    plateau = np.flatnonzero(vdda >= high - 1e-3)
-    if t[plateau[-1]] - t[plateau[0]] <= 0:
-        raise MeasureError("vdda does not stay at the top of the sweep")
-    top = ((t[plateau[0]] + t[plateau[-1]]) / 2, t[plateau[-1]])
+    top, first, _ = sweep_top(t, vdda)
     finals = [mean_over(t, wave, *top) for wave in outputs]
     held = (t >= top[0]) & (t <= top[1])
     if any(np.abs(wave[held] - final).max() > CORE_BAND / 10 for wave, final in zip(outputs, finals)):
         raise MeasureError("the outputs still move at the top of the sweep")
     common = (outputs[0] + outputs[1]) / 2 - column(table, "v(vcm)")
-    up = slice(0, plateau[0] + 1)
-    outside = np.zeros(plateau[0] + 1, dtype=bool)
+    up = slice(0, first + 1)
+    outside = np.zeros(first + 1, dtype=bool)
     for wave, final in zip(outputs, finals):
         outside |= np.abs(wave[up] - final) > CORE_BAND
     if not outside.any():
         raise MeasureError("the outputs never leave the band, not even at 0 V")
     last = np.flatnonzero(outside)[-1]
-    if last >= plateau[0]:
+    if last >= first:
         raise MeasureError("the outputs are still outside the band at the top of the sweep")
-    return {"vocm_top_mv": 1e3 * mean_over(t, common, *top), "core_settled_v": float(vdda[last + 1])}
+    return {"vocm_top_mv": 1e3 * mean_over(t, common, *top), "core_min_v": float(vdda[last + 1])}
+
+
+def logic_crossings(x, level, rising):
+    """Indices i at which x - level changes sign between samples i and i + 1 in the given direction."""
+    above = x > level
+    return np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+
+
+def at_crossing(sense, out, supply, i):
+    """sense interpolated where out crosses half of supply between samples i and i + 1."""
+    d0, d1 = out[i] - supply[i] / 2, out[i + 1] - supply[i + 1] / 2
+    return float(sense[i] + (sense[i + 1] - sense[i]) * d0 / (d0 - d1))
+
+
+# A logic output counts as low or high only on a supply of at least this much
+LOGIC_SUPPLY = 0.5
+
+
+def detector_sweep(table):
+    """The detector's rising and falling trips on its own copy of the vdda sweep, and its supply
+    current over the second half of the top."""
+    t, supply, good = column(table, "time"), column(table, "v(vdda_pg)"), column(table, "v(good)")
+    current = column(table, "i(vpg)")
+    top, first, last = sweep_top(t, supply)
+    half = good - supply / 2
+    if half[first:last + 1].min() <= 0:
+        raise MeasureError("good is not high at the top of the sweep")
+    low = np.flatnonzero((half[:first] < 0) & (supply[:first] > LOGIC_SUPPLY))
+    if low.size == 0:
+        raise MeasureError("good is never low on the way up")
+    ups = logic_crossings(half[:first + 1], 0, True)
+    ups = ups[ups >= low[0]]
+    if ups.size == 0:
+        raise MeasureError("good does not rise on the way up")
+    trip = at_crossing(supply, good, supply, ups[-1])
+    downs = last + logic_crossings(half[last:], 0, False)
+    if downs.size == 0 or supply[downs[0]] < LOGIC_SUPPLY:
+        raise MeasureError(f"good does not fall on the way down while the supply is above {LOGIC_SUPPLY} V")
+    fall = at_crossing(supply, good, supply, downs[0])
+    i_top = -mean_over(t, current, *top)
+    if i_top <= 0:
+        raise MeasureError(f"the detector's supply delivers {i_top:.4g} A at the top, not a positive current")
+    return {"trip_v": trip, "fall_v": fall, "hysteresis_mv": 1e3 * (trip - fall), "i_na": 1e9 * i_top}
+
+
+def vddd_trips(table):
+    """vddd at which good rises and falls again, with vdda at the top and vddd rising from 0 V and back."""
+    supply, vddd, good = column(table, "v(vdda_v)"), column(table, "v(vddd_v)"), column(table, "v(good_v)")
+    peak = int(np.argmax(vddd))
+    rise = np.flatnonzero(vddd[:peak + 1] > 1e-3 * vddd[peak])
+    if rise.size == 0 or vddd[peak] <= LOGIC_SUPPLY:
+        raise MeasureError("vddd does not rise")
+    start = rise[0]
+    half = good - supply / 2
+    if supply[start] < LOGIC_SUPPLY or half[start] >= 0:
+        raise MeasureError("good is not low with vdda up and vddd at 0 V")
+    if half[peak] <= 0:
+        raise MeasureError("good is not high with vddd at its top")
+    ups = start + logic_crossings(half[start:peak + 1], 0, True)
+    downs = peak + logic_crossings(half[peak:], 0, False)
+    if downs.size == 0:
+        raise MeasureError("good does not fall as vddd falls")
+    return {"vddd_trip_v": at_crossing(vddd, good, supply, ups[-1]),
+            "vddd_fall_v": at_crossing(vddd, good, supply, downs[0])}
+
+
+# vddd levels of the current's steps: each held at least this long, the current read over its last part
+VDDD_STEP_HOLD = 50e-6
+VDDD_STEP_READ = 0.4
+VDDD_STEP_COUNT = 10
+
+
+def current_over_vddd(table):
+    """Largest vdda current of the detector over the settled ends of the vddd steps, and its vddd."""
+    t, vddd, current = column(table, "time"), column(table, "v(vddd_s)"), column(table, "i(vps)")
+    flat = np.abs(np.diff(vddd)) < 1e-6
+    edges = np.flatnonzero(np.diff(np.concatenate([[0], flat.astype(int), [0]])))
+    steps = []
+    for begin, end in zip(edges[::2], edges[1::2]):
+        if t[end] - t[begin] >= VDDD_STEP_HOLD:
+            stop = t[end]
+            steps.append((float(vddd[begin]), -mean_over(t, current, stop - VDDD_STEP_READ * (stop - t[begin]), stop)))
+    if len(steps) < VDDD_STEP_COUNT:
+        raise MeasureError(f"{len(steps)} vddd steps held {VDDD_STEP_HOLD * 1e6:.0f} us, not {VDDD_STEP_COUNT} or more")
+    level, worst = max(steps, key=lambda step: step[1])
+    if min(step[1] for step in steps) <= 0:
+        raise MeasureError("the detector's supply delivers no positive current on a step")
+    return {"i_vddd_max_na": 1e9 * worst, "vddd_at_i_max_v": level}
+
+
+def pgood_vddd(folder):
+    """The detector's vddd trips, and its largest vdda current with vddd anywhere in its range."""
+    table = read_table(folder / "pgood_vddd.txt")
+    result = vddd_trips(table)
+    result.update(current_over_vddd(table))
+    return result
+
+
+# The start-up copies: a suffix of the deck's nodes and the name of its ramp in the figures
+RAMPS = {"r1": "1us", "r2": "100us"}
+
+
+def start_up(table):
+    """Time at which good first rises and vdda at that moment, for each start-up ramp; fails unless good
+    ends high."""
+    t = column(table, "time")
+    result = {}
+    for suffix, label in RAMPS.items():
+        supply, good = column(table, f"v(vdda_{suffix})"), column(table, f"v(good_{suffix})")
+        half = good - supply / 2
+        if half[-1] <= 0:
+            raise MeasureError(f"good stays low after the {label} ramp")
+        ups = logic_crossings(half, 0, True)
+        ups = ups[supply[ups] > LOGIC_SUPPLY]
+        if ups.size == 0:
+            raise MeasureError(f"good never rises on the {label} ramp")
+        result[f"t_start_{label}_us"] = 1e6 * at_crossing(t, good, supply, ups[0])
+        result[f"vdda_start_{label}_v"] = at_crossing(supply, good, supply, ups[0])
+    return result
+
+
+def pgood(folder):
+    """The core's lowest working vdda on the sweep, the detector's trips, hysteresis, margin and current on
+    the same sweep, and its start on two ramps."""
+    table = read_table(folder / "pgood.txt")
+    result = core_min(table)
+    result.update(detector_sweep(table))
+    result["margin_mv"] = 1e3 * (result["trip_v"] - result["core_min_v"])
+    result.update(start_up(table))
+    return result
 
 
 BENCHES = {"settle": settle, "wake": wake, "pd": pd, "supply": supply, "dcgain": dcgain, "margins": margins, "otagain": otagain, "loop": loop,
            "cmloop": cmloop, "ac": ac, "system": system, "startup": startup, "lshift": lshift,
-           "pgood": pgood}
+           "pgood": pgood, "pgood_vddd": pgood_vddd}
 
 
 def report(figures):

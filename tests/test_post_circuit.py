@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.post import (differential, edge_after, lshift, main, pd, pgood, report, settle, startup,
+from measure.post import (differential, edge_after, lshift, main, pd, pgood, pgood_vddd, report, settle, startup,
                           step_settling, supply, supply_average, system, wake)
 from measure.waves import MeasureError, read_table
 
@@ -655,16 +655,26 @@ def test_lshift_bad_tables_fail(tmp_path):
         lshift(tmp_path)
 
 
-# CORE AGAINST THE SUPPLY SWEEP
+# CORE AND DETECTOR AGAINST THE SUPPLY SWEEP
 
 MS = 1e-3
+US = 1e-6
 TOP = 1.8
+I_TOP = 30e-9
 
 
-def sweep_table(folder, knee_p, knee_n, slope=0.02, start=0.0, top_error=-2.2e-3, drift=0.0):
-    """vdda rises from start to 1.8 V over 1 ms, stays 0.2 ms and falls over 1 ms. Each output sits
+def logic_on(supply, high):
+    """A logic output on the given supply: at the supply where high, else at 0 V."""
+    return np.where(high, supply, 0.0)
+
+
+def sweep_table(folder, knee_p, knee_n, slope=0.02, start=0.0, top_error=-2.2e-3, drift=0.0,
+                trip=1.53, fall=1.45, current=I_TOP, good=None, ramp_good=(2.0, 60.0)):
+    """vdda rises from start to 1.8 V over 1 ms, stays 0.2 ms and falls over 1 ms. Each core output sits
     top_error from vcm at the top and slope times the distance below its knee lower beneath it, and
-    moves by drift over the time at the top."""
+    moves by drift over the time at the top. The detector's good rises at trip and falls at fall on its
+    own copy of the sweep, and draws current; its start-up copies rise at the given times in us after
+    1 us and 100 us ramps."""
     t = np.linspace(0, 2.2 * MS, 4401)
     vdda = np.interp(t, [0, MS, 1.2 * MS, 2.2 * MS], [start, TOP, TOP, 0])
     vcm = np.full(t.size, 0.9)
@@ -672,27 +682,106 @@ def sweep_table(folder, knee_p, knee_n, slope=0.02, start=0.0, top_error=-2.2e-3
     for name, knee in (("v(outp)", knee_p), ("v(outn)", knee_n)):
         columns[name] = (vcm + top_error - slope * np.clip(knee - vdda, 0, None)
                          + drift * np.clip((t - MS) / (0.2 * MS), 0, 1))
+    rising = t <= 1.1 * MS
+    high = np.where(rising, vdda >= trip, vdda > fall) if good is None else good(t, vdda)
+    columns["v(vdda_pg)"] = vdda
+    columns["v(good)"] = logic_on(vdda, high)
+    columns["i(vpg)"] = -current * vdda / TOP
+    for suffix, ramp, at in (("r1", 1 * US, ramp_good[0]), ("r2", 100 * US, ramp_good[1])):
+        supply = np.interp(t, [0, ramp], [0, TOP])
+        columns[f"v(vdda_{suffix})"] = supply
+        columns[f"v(good_{suffix})"] = logic_on(supply, t >= at * US)
     write_table(folder, "pgood.txt", columns)
     return folder / "pgood.txt"
 
 
 @pytest.mark.parametrize("knees", [(1.50, 1.40), (1.40, 1.50)])
-def test_pgood_core_settled_takes_later_output(tmp_path, knees):
+def test_pgood_core_min_takes_later_output(tmp_path, knees):
     # 20 mV/V below the knee leaves the 1 mV band 50 mV under the later knee
     sweep_table(tmp_path, *knees)
     result = pgood(tmp_path)
-    assert result["core_settled_v"] == pytest.approx(1.45, abs=1e-3)
+    assert result["core_min_v"] == pytest.approx(1.45, abs=1e-3)
     assert result["vocm_top_mv"] == pytest.approx(-2.2, abs=1e-6)
 
 
-def test_pgood_core_settled_catches_factor_of_two(tmp_path):
+def test_pgood_core_min_catches_factor_of_two(tmp_path):
     sweep_table(tmp_path, 1.5, 1.4, slope=0.01)
-    assert pgood(tmp_path)["core_settled_v"] == pytest.approx(1.40, abs=1e-3)
+    assert pgood(tmp_path)["core_min_v"] == pytest.approx(1.40, abs=1e-3)
 
 
 def test_pgood_common_mode_sign(tmp_path):
     sweep_table(tmp_path, 1.5, 1.4, top_error=3e-3)
     assert pgood(tmp_path)["vocm_top_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_pgood_detector_figures_of_known_value(tmp_path):
+    # The sweep moves 0.36 mV a sample; good steps to the supply between samples
+    sweep_table(tmp_path, 1.5, 1.4, trip=1.53, fall=1.45, current=30e-9)
+    result = pgood(tmp_path)
+    assert result["trip_v"] == pytest.approx(1.53, abs=1e-3)
+    assert result["fall_v"] == pytest.approx(1.45, abs=1e-3)
+    assert result["hysteresis_mv"] == pytest.approx(80, abs=1)
+    assert result["margin_mv"] == pytest.approx(1e3 * (1.53 - 1.45), abs=1)
+    assert result["i_na"] == pytest.approx(30, rel=1e-4)
+
+
+def test_pgood_margin_sign_and_trip_below_core(tmp_path):
+    # A trip under the core's lowest working vdda gives a negative margin
+    sweep_table(tmp_path, 1.70, 1.60, trip=1.50, fall=1.40)
+    result = pgood(tmp_path)
+    assert result["core_min_v"] == pytest.approx(1.65, abs=1e-3)
+    assert result["margin_mv"] == pytest.approx(-150, abs=1)
+
+
+def test_pgood_current_catches_factor_of_two(tmp_path):
+    sweep_table(tmp_path, 1.5, 1.4, current=15e-9)
+    assert pgood(tmp_path)["i_na"] == pytest.approx(15, rel=1e-4)
+
+
+def test_pgood_trip_is_the_last_rise_and_fall_the_first(tmp_path):
+    # good rises at 1.2 V, drops again at 1.3 V and rises for good at 1.53 V; on the way down it
+    # drops at 1.45 V, comes back at 1.40 V and drops again at 1.30 V
+    def good(t, vdda):
+        up = (vdda >= 1.2) & ~((vdda >= 1.3) & (vdda < 1.53))
+        down = (vdda > 1.45) | ((vdda > 1.30) & (vdda <= 1.40))
+        return np.where(t <= 1.1 * MS, up, down)
+    sweep_table(tmp_path, 1.5, 1.4, good=good)
+    result = pgood(tmp_path)
+    assert result["trip_v"] == pytest.approx(1.53, abs=1e-3)
+    assert result["fall_v"] == pytest.approx(1.45, abs=1e-3)
+
+
+def test_pgood_start_up_of_known_value(tmp_path):
+    sweep_table(tmp_path, 1.5, 1.4, ramp_good=(40.0, 85.0))
+    result = pgood(tmp_path)
+    assert result["t_start_1us_us"] == pytest.approx(40.0, abs=0.6)
+    assert result["vdda_start_1us_v"] == pytest.approx(TOP, abs=1e-6)
+    assert result["t_start_100us_us"] == pytest.approx(85.0, abs=0.6)
+    assert result["vdda_start_100us_v"] == pytest.approx(0.85 * TOP, abs=0.02)
+
+
+@pytest.mark.parametrize("name, change", [
+    ("good never low", lambda t, v: v > 0.3),
+    ("good never high", lambda t, v: np.zeros(t.size, dtype=bool)),
+    ("good stays high on the way down", lambda t, v: np.where(t <= 1.1 * MS, v >= 1.53, True)),
+    ("good low at the top", lambda t, v: (v >= 1.53) & ~((t > 1.0 * MS) & (t < 1.15 * MS))),
+])
+def test_pgood_detector_that_does_not_switch_fails(tmp_path, name, change):
+    sweep_table(tmp_path, 1.5, 1.4, good=change)
+    with pytest.raises(MeasureError):
+        pgood(tmp_path)
+
+
+def test_pgood_current_of_wrong_sign_fails(tmp_path):
+    sweep_table(tmp_path, 1.5, 1.4, current=-30e-9)
+    with pytest.raises(MeasureError):
+        pgood(tmp_path)
+
+
+def test_pgood_detector_that_never_starts_fails(tmp_path):
+    sweep_table(tmp_path, 1.5, 1.4, ramp_good=(2.0, 5000.0))
+    with pytest.raises(MeasureError):
+        pgood(tmp_path)
 
 
 def test_pgood_outputs_still_settling_at_the_top_fail(tmp_path):
@@ -719,17 +808,118 @@ def test_pgood_sweep_not_from_zero_fails(tmp_path):
         pgood(tmp_path)
 
 
-def test_pgood_bad_tables_fail(tmp_path):
+@pytest.mark.parametrize("name", ["v(vcm)", "v(good)", "i(vpg)", "v(vdda_pg)", "v(good_r2)"])
+def test_pgood_missing_column_fails(tmp_path, name):
+    path = sweep_table(tmp_path, 1.5, 1.4)
+    drop_column(path, name)
     with pytest.raises(MeasureError):
         pgood(tmp_path)
-    path = sweep_table(tmp_path, 1.5, 1.4)
-    drop_column(path, "v(vcm)")
+
+
+def test_pgood_bad_tables_fail(tmp_path):
     with pytest.raises(MeasureError):
         pgood(tmp_path)
     path = sweep_table(tmp_path, 1.5, 1.4)
     garble(path, 2000)
     with pytest.raises(MeasureError):
         pgood(tmp_path)
+
+
+# DETECTOR AGAINST VDDD
+
+VDDD_TOP = 1.98
+LEVELS = (0, 0.4, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.6, 1.8, 1.98)
+
+
+def vddd_table(folder, trip=1.2, fall=1.05, currents=None, good_top=True):
+    """vdda at 1.8 V after 10 us. One copy's vddd rises from 0 to 1.98 V over 0.1 to 1.1 ms and falls
+    over 1.2 to 2.2 ms, good rising at trip and falling at fall; the other's vddd steps through LEVELS and
+    back, 0.1 ms each from 0.2 ms, drawing currents[level] nA (20 nA where not given)."""
+    currents = currents or {}
+    t = np.unique(np.round(np.concatenate([np.arange(0, 2.4 * MS, 1 * US), [2.4 * MS]]) * 1e12)) / 1e12
+    supply = np.interp(t, [0, 10 * US], [0, TOP])
+    vddd = np.interp(t, [0, 0.1 * MS, 1.1 * MS, 1.2 * MS, 2.2 * MS], [0, 0, VDDD_TOP, VDDD_TOP, 0])
+    up = t <= 1.15 * MS
+    columns = {"time": t, "v(vdda_v)": supply, "v(vddd_v)": vddd,
+               "v(good_v)": logic_on(supply, np.where(up, vddd >= trip, vddd > fall) & (good_top | (vddd < 1.9)))}
+    sequence = list(LEVELS) + list(LEVELS[-2::-1])
+    times, volts, amps = [0.0], [0.0], [currents.get((0, "up"), currents.get(0, 20)) * 1e-9]
+    for index, level in enumerate(sequence):
+        begin = 0.2 * MS + index * 0.1 * MS
+        key = (level, "down" if index >= len(LEVELS) else "up")
+        amp = currents.get(key, currents.get(level, 20)) * 1e-9
+        times += [begin + 1 * US, begin + 0.1 * MS]
+        volts += [level, level]
+        amps += [amp, amp]
+    columns["v(vdda_s)"] = supply
+    columns["v(vddd_s)"] = np.interp(t, times, volts)
+    columns["v(good_s)"] = logic_on(supply, columns["v(vddd_s)"] >= trip)
+    columns["i(vps)"] = -np.interp(t, times, amps)
+    write_table(folder, "pgood_vddd.txt", columns)
+    return folder / "pgood_vddd.txt"
+
+
+def test_pgood_vddd_trips_of_known_value(tmp_path):
+    vddd_table(tmp_path, trip=1.2, fall=1.05)
+    result = pgood_vddd(tmp_path)
+    assert result["vddd_trip_v"] == pytest.approx(1.2, abs=3e-3)
+    assert result["vddd_fall_v"] == pytest.approx(1.05, abs=3e-3)
+
+
+@pytest.mark.parametrize("leg", ["up", "down"])
+def test_pgood_vddd_current_takes_the_largest_step_on_either_leg(tmp_path, leg):
+    vddd_table(tmp_path, currents={(1.1, leg): 39, 1.98: 29})
+    result = pgood_vddd(tmp_path)
+    assert result["i_vddd_max_na"] == pytest.approx(39, rel=1e-4)
+    assert result["vddd_at_i_max_v"] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_pgood_vddd_current_catches_factor_of_two(tmp_path):
+    vddd_table(tmp_path, currents={level: 10 for level in LEVELS})
+    assert pgood_vddd(tmp_path)["i_vddd_max_na"] == pytest.approx(10, rel=1e-4)
+
+
+def test_pgood_vddd_sense_that_does_not_switch_fails(tmp_path):
+    vddd_table(tmp_path, trip=2.5)
+    with pytest.raises(MeasureError):
+        pgood_vddd(tmp_path)
+    path = vddd_table(tmp_path)
+    rewrite(path, lambda table: {**table, "v(good_v)": table["v(vdda_v)"]})
+    with pytest.raises(MeasureError):
+        pgood_vddd(tmp_path)
+    vddd_table(tmp_path, good_top=False)
+    with pytest.raises(MeasureError):
+        pgood_vddd(tmp_path)
+
+
+def test_pgood_vddd_current_of_wrong_sign_fails(tmp_path):
+    vddd_table(tmp_path, currents={0.9: -5})
+    with pytest.raises(MeasureError):
+        pgood_vddd(tmp_path)
+
+
+def test_pgood_vddd_too_few_steps_fail(tmp_path):
+    path = vddd_table(tmp_path)
+    rewrite(path, lambda table: {**table, "v(vddd_s)": np.linspace(0, VDDD_TOP, table["time"].size)})
+    with pytest.raises(MeasureError):
+        pgood_vddd(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["v(vddd_v)", "v(good_v)", "v(vddd_s)", "i(vps)"])
+def test_pgood_vddd_missing_column_fails(tmp_path, name):
+    path = vddd_table(tmp_path)
+    drop_column(path, name)
+    with pytest.raises(MeasureError):
+        pgood_vddd(tmp_path)
+
+
+def test_pgood_vddd_bad_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        pgood_vddd(tmp_path)
+    path = vddd_table(tmp_path)
+    garble(path, 1000)
+    with pytest.raises(MeasureError):
+        pgood_vddd(tmp_path)
 
 
 # REPORT
@@ -756,7 +946,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 
 def test_main_fails_on_missing_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for bench in ("settle", "wake", "pd", "supply", "system", "startup", "lshift", "pgood"):
+    for bench in ("settle", "wake", "pd", "supply", "system", "startup", "lshift", "pgood", "pgood_vddd"):
         assert main(["post", bench]) == 1
         output = capsys.readouterr()
         assert output.out == ""

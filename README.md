@@ -46,6 +46,8 @@ long for transistors, and the controller is placed and routed by the kit's stock
 | `bias` | xschem leaf: switched reference, mirrors, load replica, cascode gate, clamps | cells/bias.sch |
 | `scnet` | xschem leaf: Cin and Cf (sky130_fd_pr__cap_mim_m3_1, 1 pF a side), input select, Cf reset | cells/scnet.sch |
 | `latch` | xschem leaf: StrongARM with SR latch on vddd, clock gated by cmp_en | cells/latch.sch |
+| `lshift` | xschem leaf: level shifter between vddd and vdda with a hold input, no static current | cells/lshift.sch |
+| `pgood` | xschem leaf: vdda-good detector, self-biased by native devices, with a vddd sense | cells/pgood.sch |
 | `bitco_amp`, `bitco` | SPICE tops, with estimated wire loads where nothing is drawn | spice/ |
 | `bitco_ctrl` | SystemVerilog controller, run in ngspice through d_cosim with Icarus | rtl/bitco_ctrl.sv |
 | `bitco_clock_gate` | the controller's static clock gate, mapped to sky130_fd_sc_hd__and2_1 in synthesis | rtl/bitco_clock_gate.sv |
@@ -53,7 +55,7 @@ long for transistors, and the controller is placed and routed by the kit's stock
 | `bitco_ctrl` layout | the kit's stock OpenROAD flow at 100 MHz, slow and fast corners | flow/run.sh, flow/config.mk, flow/constraint.sdc |
 | `bitco_ota` | Verilog-A model of `ota` with its bias and CMFB, fitted at each corner | model/bitco_ota.va, measure/model.py |
 
-The four schematics are the source of the leaves. They are edited in xschem or by hand, and each
+The six schematics are the source of the leaves. They are edited in xschem or by hand, and each
 device carries the reason for its size in a text beside it. `make netlist` writes them out as SPICE
 under build/netlist/. Sizes come from the kit probes of `python3 sizing/size_ota.py`.
 
