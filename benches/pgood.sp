@@ -46,8 +46,9 @@ chold_r2 hold_r2 0 15f
 .csparam stop = {2.2 * t_ramp}
 .csparam step = {t_ramp / 1000}
 
-* KLU, faster than ngspice's default Sparse 1.3 here, at the same tolerances
-.option klu
+* KLU, faster than ngspice's default Sparse 1.3 here, at the same tolerances. Gear integration: the
+* trapezoidal rule rang on the detector's nodes when its A half is cut and read a false edge of good.
+.option klu method=gear
 
 .control
 set num_threads=1

@@ -25,7 +25,9 @@ xps vdda_s vddd_s 0 good_s hold_s pgood
 cgood_s good_s 0 10f
 chold_s hold_s 0 15f
 
-.option klu
+* Gear integration: the trapezoidal rule rang on the detector's nodes when its A half is cut and read
+* a false edge of good.
+.option klu method=gear
 
 .control
 set num_threads=1

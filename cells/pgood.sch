@@ -97,8 +97,8 @@ C {lab_pin.sym} 2020 830 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 2020 800 0 0 {name=l52 lab=vss}
 T {lower half of the pair} 2040 740 0 0 0.2 0.2 {}
 T {A: ALIVE} 3600 -400 0 0 0.4 0.4 {}
-T {Below about 0.8 V the mirror is off and the natives hold wa low, which would read as a trip. ca rises only once the} 3600 -370 0 0 0.2 0.2 {}
-T {reference runs, and later than wa, at power-up and whenever A is switched back on.} 3600 -350 0 0 0.2 0.2 {}
+T {Below about 0.8 V the mirror is off and the natives hold wa low, which would read as a trip. ca is high while the reference} 3600 -370 0 0 0.2 0.2 {}
+T {runs and falls with it; cd is its copy behind about 50 fF, so that it rises after wa at power-up and when A is switched on.} 3600 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=MPA L=1 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 170 0 0 {name=l53 lab=va}
 C {lab_pin.sym} 3580 200 0 1 {name=l54 lab=ra}
@@ -110,17 +110,35 @@ C {lab_pin.sym} 3620 570 0 0 {name=l57 lab=ca}
 C {lab_pin.sym} 3580 600 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 3620 630 0 0 {name=l59 lab=cm}
 C {lab_pin.sym} 3620 600 0 0 {name=l60 lab=vss}
-T {holds ca low while the mirror is off} 3640 540 0 0 0.2 0.2 {}
+T {holds ca low while the mirror is off; no capacitor, so that ca falls as soon as the reference stops} 3640 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 3600 800 0 0 {name=MCB L=0.9 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 3620 770 0 0 {name=l61 lab=cm}
 C {lab_pin.sym} 3580 800 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 3620 830 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 3620 800 0 0 {name=l64 lab=vss}
 T {lower half of the pair} 3640 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 600 0 0 {name=CCA model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4400 570 0 1 {name=l65 lab=ca}
-C {lab_pin.sym} 4400 630 0 1 {name=l66 lab=vss}
-T {about 50 fF: ca rises after wa at every corner (3 x 3 lets it win fast and hot), yet by 1.1 V slow and cold} 4440 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 200 0 0 {name=MPD L=1 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 170 0 0 {name=l219 lab=va}
+C {lab_pin.sym} 4380 200 0 1 {name=l220 lab=ra}
+C {lab_pin.sym} 4420 230 0 0 {name=l221 lab=cd}
+C {lab_pin.sym} 4420 200 0 0 {name=l222 lab=vdda}
+T {a copy of MPA for the delayed alive signal cd} 4440 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 4400 600 0 0 {name=MET L=0.9 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 4420 570 0 0 {name=l223 lab=cd}
+C {lab_pin.sym} 4380 600 0 1 {name=l224 lab=vss}
+C {lab_pin.sym} 4420 630 0 0 {name=l225 lab=em}
+C {lab_pin.sym} 4420 600 0 0 {name=l226 lab=vss}
+T {a copy of MCT} 4440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 4400 800 0 0 {name=MEB L=0.9 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 4420 770 0 0 {name=l227 lab=em}
+C {lab_pin.sym} 4380 800 0 1 {name=l228 lab=vss}
+C {lab_pin.sym} 4420 830 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} 4420 800 0 0 {name=l230 lab=vss}
+T {a copy of MCB} 4440 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 600 0 0 {name=CCA model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5000 570 0 1 {name=l65 lab=cd}
+C {lab_pin.sym} 5000 630 0 1 {name=l66 lab=vss}
+T {about 75 fF: cd rises after wa at every corner (3 x 3 lets it win fast and hot), yet by 1.1 V slow and cold} 5040 610 0 0 0.2 0.2 {}
 T {B: SENSE STACK, ALWAYS ON} 5400 -400 0 0 0.4 0.4 {}
 T {The same pair of diodes on one native; wb rises once the stack carries more than the native pair on wb. Its trip lies} 5400 -370 0 0 0.2 0.2 {}
 T {about 150 mV below A's, and it draws 13 nA plus 7 nA fast and hot. Slow and cold it answers in milliseconds, so A stays on there.} 5400 -350 0 0 0.2 0.2 {}
@@ -224,7 +242,7 @@ C {lab_pin.sym} 8020 830 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 8020 800 0 0 {name=l130 lab=vss}
 T {minimum: s may fall only once ok} 8040 740 0 0 0.2 0.2 {}
 T {LOGIC} 10400 -400 0 0 0.4 0.4 {}
-T {ok = a or (ok and b), where a = ca and not wa, b = wb; A is on (gsw low) unless ok and b. good = ok and not s.} 10400 -370 0 0 0.2 0.2 {}
+T {ok = a or (ok and b), where a = ca and cd and not wa, b = wb; A is on (gsw low) unless ok and b. good = ok and not s.} 10400 -370 0 0 0.2 0.2 {}
 T {Gates minimum, pfets 0.84/0.25 and nfets 0.42/0.15, except MI2P; good and hold each drive about 6 fF of level-shifter gates.} 10400 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 10400 0 0 0 {name=MI1P L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 10420 -30 0 0 {name=l131 lab=vdda}
@@ -243,25 +261,25 @@ C {lab_pin.sym} 11220 -30 0 0 {name=l139 lab=vdda}
 C {lab_pin.sym} 11180 0 0 1 {name=l140 lab=ca}
 C {lab_pin.sym} 11220 30 0 0 {name=l141 lab=ab}
 C {lab_pin.sym} 11220 0 0 0 {name=l142 lab=vdda}
-T {ab = NAND(ca, wab): low when A reads above its trip} 11240 -60 0 0 0.2 0.2 {}
+T {ab = NAND(ca, cd, wab): low when A runs and reads above its trip} 11240 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 12000 0 0 0 {name=MG1B L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 12020 -30 0 0 {name=l143 lab=vdda}
 C {lab_pin.sym} 11980 0 0 1 {name=l144 lab=wab}
 C {lab_pin.sym} 12020 30 0 0 {name=l145 lab=ab}
 C {lab_pin.sym} 12020 0 0 0 {name=l146 lab=vdda}
-T {ab = NAND(ca, wab)} 12040 -60 0 0 0.2 0.2 {}
+T {ab = NAND(ca, cd, wab)} 12040 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 11200 200 0 0 {name=MG1C L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 11220 170 0 0 {name=l147 lab=ab}
 C {lab_pin.sym} 11180 200 0 1 {name=l148 lab=ca}
 C {lab_pin.sym} 11220 230 0 0 {name=l149 lab=g1m}
 C {lab_pin.sym} 11220 200 0 0 {name=l150 lab=vss}
-T {ab = NAND(ca, wab)} 11240 140 0 0 0.2 0.2 {}
+T {ab = NAND(ca, cd, wab)} 11240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 11200 400 0 0 {name=MG1D L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 11220 370 0 0 {name=l151 lab=g1m}
 C {lab_pin.sym} 11180 400 0 1 {name=l152 lab=wab}
-C {lab_pin.sym} 11220 430 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} 11220 430 0 0 {name=l153 lab=g1n}
 C {lab_pin.sym} 11220 400 0 0 {name=l154 lab=vss}
-T {ab = NAND(ca, wab)} 11240 340 0 0 0.2 0.2 {}
+T {ab = NAND(ca, cd, wab)} 11240 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 12800 0 0 0 {name=MG2A L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 12820 -30 0 0 {name=l155 lab=vdda}
 C {lab_pin.sym} 12780 0 0 1 {name=l156 lab=ok}
@@ -358,3 +376,15 @@ C {lab_pin.sym} 18380 200 0 1 {name=l216 lab=ab}
 C {lab_pin.sym} 18420 230 0 0 {name=l217 lab=vss}
 C {lab_pin.sym} 18420 200 0 0 {name=l218 lab=vss}
 T {a = not ab} 18440 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 12000 -200 0 0 {name=MG1E L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 12020 -230 0 0 {name=l231 lab=vdda}
+C {lab_pin.sym} 11980 -200 0 1 {name=l232 lab=cd}
+C {lab_pin.sym} 12020 -170 0 0 {name=l233 lab=ab}
+C {lab_pin.sym} 12020 -200 0 0 {name=l234 lab=vdda}
+T {ab = NAND(ca, cd, wab)} 12040 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 11200 600 0 0 {name=MG1F L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11220 570 0 0 {name=l235 lab=g1n}
+C {lab_pin.sym} 11180 600 0 1 {name=l236 lab=cd}
+C {lab_pin.sym} 11220 630 0 0 {name=l237 lab=vss}
+C {lab_pin.sym} 11220 600 0 0 {name=l238 lab=vss}
+T {ab = NAND(ca, cd, wab)} 11240 540 0 0 0.2 0.2 {}

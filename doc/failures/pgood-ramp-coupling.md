@@ -10,6 +10,6 @@ square slow and cold), so the stack's gate area grows with its current and the c
 a fixed share of the bias, about L squared over the density.
 
 Fix: the shortest pfet allowed (0.25, for leakage), twelve native pairs instead of six, the stack
-at 150/0.25, and the alive signal ca, delayed by about 50 fF (CCA), so that the set input counts
-only once the reference has pulled wa up. On 1 us and 100 us ramps good now first rises above 1.48 V
+at 150/0.25, and a delayed alive signal cd behind about 75 fF (CCA), so that the set input counts
+only once the reference has pulled wa up. On 1 us and 100 us ramps good now first rises above 1.51 V
 at every corner.
