@@ -50,8 +50,8 @@ long for transistors, and the controller is placed and routed by the kit's stock
 | `bias` | xschem leaf: switched reference, mirrors, load replica, cascode gate, clamps | cells/bias.sch |
 | `scnet` | xschem leaf: Cin and Cf (sky130_fd_pr__cap_mim_m3_1, 1 pF a side), input select, Cf reset | cells/scnet.sch |
 | `latch` | xschem leaf: StrongARM with SR latch on vddd, clock gated by cmp_en | cells/latch.sch |
-| `lshift` | xschem leaf: level shifter with no static current and a hold input, five in the top | cells/lshift.sch |
-| `pgood` | xschem leaf: self-biased vdda-good detector that senses vddd, with hysteresis | cells/pgood.sch |
+| `lshift` | xschem leaf: level shifter between vddd and vdda with a hold input, no static current, five in the top | cells/lshift.sch |
+| `pgood` | xschem leaf: vdda-good detector, self-biased by native devices, with a vddd sense and hysteresis | cells/pgood.sch |
 | `bitco_amp`, `bitco` | SPICE tops, with estimated wire loads where nothing is drawn | spice/ |
 | `bitco_ctrl` | SystemVerilog controller, run in ngspice through d_cosim with Icarus | rtl/bitco_ctrl.sv |
 | `bitco_clock_gate` | the controller's static clock gate, mapped to sky130_fd_sc_hd__and2_1 in synthesis | rtl/bitco_clock_gate.sv |
