@@ -37,7 +37,8 @@ vin_src vin_s 0 0.9
 rinp vin_s vinp 100
 rinn vin_s vinn 100
 
-.csparam stop = {ramp + 1.5u}
+* The detector answers within microseconds of its trip; the run then holds 25 clocks and settles.
+.csparam stop = {ramp + 3u}
 * Steps of up to a thousandth of the ramp, so that each step moves vdda by 2 mV at most (1 ns on the
 * 1 us ramp, 100 ns on the 100 us one). Once the clock runs its edges set the step.
 .csparam step = {ramp / 1000}

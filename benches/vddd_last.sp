@@ -31,7 +31,8 @@ vin_src vin_s 0 0.9
 rinp vin_s vinp 100
 rinn vin_s vinn 100
 
-.csparam stop = {ramp + 1.6u}
+* The detector answers within microseconds of vddd's trip; the run then holds 25 clocks and settles.
+.csparam stop = {ramp + 3.1u}
 .csparam step = {ramp / 1000}
 
 * KLU, faster than ngspice's default Sparse 1.3 here, at the same tolerances

@@ -327,10 +327,15 @@ def system(folder):
     return result
 
 
+# The output common mode is read at the end of the run, which must leave the loop this long after rst_cf falls.
+SETTLE_AFTER_HOLD = 500e-9
+
+
 def start_sequence(folder, supply):
-    """Output common mode at the end of a supply ramp, and the sequence that led there: the supply
-    at which pgood rose for the last time, and the controller's wake hold from pd's fall after it
-    to rst_cf's. Fails unless pd was still high when pgood rose."""
+    """Output common mode at the end of a supply ramp, and the sequence that led there: how often
+    pgood rose, the supply at which it rose for the last time, and the controller's wake hold from
+    pd's fall after it to rst_cf's. Fails unless pd was still high when pgood rose and the run goes on
+    for SETTLE_AFTER_HOLD after the hold."""
     table = read_table(folder / "startup.txt")
     t = column(table, "time")
     good = column(table, "v(pgood)")
@@ -345,11 +350,14 @@ def start_sequence(folder, supply):
         raise MeasureError("pd was already low when pgood rose")
     release = crossing_time(t, column(table, "v(pd)"), level, rising=False, after=rise)
     hold_end = crossing_time(t, column(table, "v(rst_cf)"), level, rising=False, after=release)
+    if hold_end > t[-1] - SETTLE_AFTER_HOLD:
+        raise MeasureError(f"the run ends {1e9 * (t[-1] - hold_end):.4g} ns after the wake hold, under {1e9 * SETTLE_AFTER_HOLD:.4g} ns")
     common = (column(table, "v(outp)") + column(table, "v(outn)")) / 2
     offset = mean_over(t, common, t[-1] - 50e-9, t[-1]) - OUTPUT_COMMON_MODE
     return {"vocm_error_mv": 1e3 * abs(offset), "vocm_offset_mv": 1e3 * offset,
             "vod_mv": 1e3 * mean_over(t, differential(table), t[-1] - 50e-9, t[-1]),
             "pgood_rise_v": float(np.interp(rise, t, column(table, f"v({supply})"))),
+            "pgood_edges": rises.size,
             "hold_ns": 1e9 * (hold_end - release)}
 
 

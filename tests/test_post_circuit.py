@@ -416,6 +416,7 @@ def test_startup_common_mode_above(tmp_path):
     assert result["vod_mv"] == pytest.approx(30, abs=1e-3)
     assert result["pgood_rise_v"] == pytest.approx(0.8 * HIGH, abs=2e-3)
     assert result["hold_ns"] == pytest.approx(250, abs=0.1)
+    assert result["pgood_edges"] == 1
 
 
 def test_startup_common_mode_below_and_negative_vod(tmp_path):
@@ -431,6 +432,7 @@ def test_startup_takes_the_last_rise_of_pgood(tmp_path):
     result = startup(tmp_path)
     assert result["pgood_rise_v"] == pytest.approx(0.7 * HIGH, abs=2e-3)
     assert result["hold_ns"] == pytest.approx(300, abs=0.1)
+    assert result["pgood_edges"] == 2
 
 
 def test_vddd_last_reads_vddd(tmp_path):
@@ -447,6 +449,12 @@ def test_startup_sequence_out_of_order_fails(tmp_path):
     with pytest.raises(MeasureError):
         startup(tmp_path)
     startup_table(tmp_path, 0.9, 0.9, good=800, release=830, hold_end=820)
+    with pytest.raises(MeasureError):
+        startup(tmp_path)
+
+
+def test_startup_hold_too_near_the_end_fails(tmp_path):
+    startup_table(tmp_path, 0.9, 0.9, good=1700, release=1730, hold_end=2100)
     with pytest.raises(MeasureError):
         startup(tmp_path)
 
