@@ -181,9 +181,10 @@ Review of the first circuit
 Review of the built IP
 ----------------------
 
-D1 to D3, and P1 to P3, are not built yet: the level shifters, the vdda-good detector, the
-static clock gate and the rows that judge them come with the IP's edges, the next step of the plan.
-Until then D1 and D2 stand in signoff/pending as unmet.
+The IP's edges (D1 to D3 and D5, P1 to P5) are built: level shifters, a vdda-good detector that
+also senses vddd, a static clock entry for the controller, and the rows that judge them. One row of
+the plan, the detector's margin over the core's lowest working vdda, is not met at tt and ff_hot and
+stands in signoff/pending with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -200,29 +201,37 @@ Until then D1 and D2 stand in signoff/pending as unmet.
        1.98 V, vddd at 1.88 V gives 1.19 uA in all in power-down, and vddd at 1.62 V gives
        6.91 uA from vdda. Every corner sets vddd equal to vdd, so no bench saw it.
      - binding row (``pd_current``) when vddd sits below vdda
-     - Not built yet. vdda and vddd each anywhere from 1.62 to 1.98 V, in either order; control
-       signals enter vdda through level shifters with no static current, and a part with only
-       vdda up stays powered down.
-     - Planned: the pd rows at 85 C with vddd at both ends of its range at every corner, the
-       self-test with vddd 360 mV either side of vdda, a planted receiver fed straight from vddd.
-       Listed in signoff/pending as ``supply_domains``.
+     - pd, rst_cf, sel1 and sel0 enter vdda through four ``lshift`` cells (cross-coupled, no static
+       current, every pfet at L 0.25) and pgood leaves through a fifth; no gate of one domain is
+       driven by logic of the other. With vddd at 1.62 V and vdda at 1.98 V the analog draws
+       0.056 uA at ff_hot, 85 C (``signoff sim ... pd --corner ff_hot --at temp=85 --at
+       vddd=1.62``, extracted core).
+     - Rows ``pd_total_vddd_low``, ``pd_total_vddd_high`` and ``pd_vddd_off`` at every corner,
+       85 C; ``selftest_vddd_high`` (ss_cold) and ``selftest_vddd_low`` (ff_hot);
+       ``lshift_delay_up`` and ``lshift_delay_down`` at ss_cold; the planted fault
+       ``split_supply_receiver`` (the amplifier's pd taken from the vddd pin), caught by
+       ``pd_total_vddd_low`` (3.33 uA at ff_hot).
    * - D2
-     - The startup bench holds rst_n low through the ramp, so the IP is powered down and the row
-       is another wake-up. In the case that the row names (vddd up, controller running, pd_req and
-       rst_req low, vdda ramping over 1 us), rst_cf never rises and the output common mode ends
-       -8.3 mV (tt) and -11.4 mV (ff_hot) off, against 10 mV.
+     - The startup bench holds rst_n low until the ramp ends, and the controller forces pd while
+       rst_n is low, so the IP is powered down through the whole ramp and the row is another
+       wake-up. In the case that the row names, the output common mode ended -8.3 mV (tt) and
+       -11.4 mV (ff_hot) off, against 10 mV.
      - binding row (``startup``) not run in its named case
-     - Not built yet. A vdda-good detector holds the analog in power-down with Cf shorted until
-       both supplies are good and starts the controller's wake hold when they are.
-     - Planned: the startup bench in the named case at both ramps and every corner, and a case
-       with vddd ramping after vdda. Listed in signoff/pending as ``startup_enabled``.
+     - ``pgood`` holds pd and rst_cf high on the vdda side until vdda is above its trip and vddd is
+       present, and resets the controller through the fifth shifter, so the 25-clock wake hold runs
+       once both supplies are good. The startup bench now runs the named case: vddd up, rst_n high,
+       the clock running, pd_req and rst_req low, vdda ramping over 1 us and 100 us.
+     - ``startup`` at both ramps and every corner, with ``startup_wake_hold`` and
+       ``pgood_startup``; ``startup_vddd_last`` and ``vddd_last_wake_hold`` for vddd ramping
+       after vdda with rst_n high.
    * - D3
      - pd_total is 0.980 uA of 1 at ff_hot, 85 C; 0.82 uA of it is vddd and scales with vddd, so
        it is charge moved by the clock gate's own inverters on every edge of the running clock.
      - project row (``pd_total``), 2% margin
-     - Not built yet. In power-down the clock stops at the IP's input in a static gate, opened
-       asynchronously, and the controller leaves reset through a synchroniser.
-     - ``pd_total`` at every corner (met today); planned at both ends of vddd.
+     - The controller's clock stops at its input in a plain AND gate (sky130_fd_sc_hd__and2_1, clock
+       on A) that opens asynchronously when pd_req falls or st_start rises. vddd in power-down fell
+       from 0.821 to 0.009 uA at ff_hot, 85 C.
+     - ``pd_total`` and its vddd variants at every corner; the logic bench's phase sweeps (P3).
    * - D4
      - The crossings give 57.3 dB at sf_hot_low_supply and 58.5 dB at ff_hot_low_supply without
        mismatch, and a part with its output common mode 1.4 to 2.8 sigma low might fall under
@@ -273,10 +282,11 @@ Until then D1 and D2 stand in signoff/pending as unmet.
        analog may run with floating gates, and a vddd ramp with rst_n high never resets the
        controller.
      - binding rows at a supply ramp
-     - Not built yet. The detector senses both supplies and holds power-down and Cf reset until
-       both are present; a fifth shifter (vdda to vddd) reads "not good" while vddd ramps.
-     - Planned: the pd bench with vddd at 0 and above vdda, and the start-up case with vddd
-       ramping last.
+     - ``pgood`` senses vddd as well and holds power-down and Cf reset until both supplies are
+       present; its hold input overrides the pd and rst_cf shifters with the opposing pull-down
+       cut, so no current flows in the override; the fifth shifter reads "not good" while vddd
+       ramps.
+     - ``pd_vddd_off`` at every corner, 85 C; ``startup_vddd_last`` and ``vddd_last_wake_hold``.
    * - P2
      - A detector scaled from a threshold voltage spreads from 1.58 V to 1.07 V from ss cold to
        ff hot, against a fixed 1.25 to 1.55 V window, and a 1.25 V trip at ss_cold ends the wake
@@ -290,9 +300,14 @@ Until then D1 and D2 stand in signoff/pending as unmet.
      - pd_req falls asynchronously while clk is high, and a static clock gate passes a runt pulse
        that may reach the state flops; a short st_start may be lost.
      - risk to every wake
-     - Not built yet. The controller sits in reset while its clock is stopped and leaves it
-       through a synchroniser; st_start is latched asynchronously.
-     - Planned: the logic bench moving pd_req and st_start through every phase of clk.
+     - The controller sits in reset while its clock is stopped and leaves it through a two-flop
+       synchroniser on the gated clock, so the state first loads at the third gated edge;
+       st_start sets a flop asynchronously that holds the request until the test starts. The
+       flow's inferred clock-gating check on the gate is switched off, because the gate opens at
+       any phase by design (doc/failures/flow-static-gate-gating-check.md).
+     - ``logic_bench``: the controller's testbench moves pd_req through 16 phases of clk and
+       st_start pulses of 1 and 25 ns through 16 phases, each checked for its full wake hold and
+       count; ``logic_reset``; the flow rows.
    * - P4
      - The power-down goal did not add up: analog 0.159 uA, detector 0.05 and controller 0.109 uA
        with its clock held give 0.318 uA against 0.3.
