@@ -546,9 +546,9 @@ def pgood_vddd(folder):
 RAMPS = {"r1": "1us", "r2": "100us"}
 
 
-def start_up(table):
-    """Time at which good first rises and vdda at that moment, for each start-up ramp; fails unless good
-    ends high."""
+def start_up(table, trip):
+    """Time at which good first rises and vdda at that moment, for each start-up ramp, and its delay after
+    the ramp's vdda first reaches trip (negative if good rises before); fails unless good ends high."""
     t = column(table, "time")
     result = {}
     for suffix, label in RAMPS.items():
@@ -562,6 +562,12 @@ def start_up(table):
             raise MeasureError(f"good never rises on the {label} ramp")
         result[f"t_start_{label}_us"] = 1e6 * at_crossing(t, good, supply, ups[0])
         result[f"vdda_start_{label}_v"] = at_crossing(supply, good, supply, ups[0])
+        reach = np.flatnonzero(supply >= trip)
+        if reach.size == 0:
+            raise MeasureError(f"vdda never reaches the trip {trip:.4g} V on the {label} ramp")
+        k = reach[0]
+        t_trip = t[k] if k == 0 else t[k - 1] + (t[k] - t[k - 1]) * (trip - supply[k - 1]) / (supply[k] - supply[k - 1])
+        result[f"delay_{label}_us"] = result[f"t_start_{label}_us"] - 1e6 * t_trip
     return result
 
 
@@ -572,7 +578,7 @@ def pgood(folder):
     result = core_min(table)
     result.update(detector_sweep(table))
     result["margin_mv"] = 1e3 * (result["trip_v"] - result["core_min_v"])
-    result.update(start_up(table))
+    result.update(start_up(table, result["trip_v"]))
     return result
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.post import (differential, edge_after, lshift, main, pd, pgood, pgood_vddd, report, settle,
-                          startup, step_settling, supply, supply_average, system, vddd_last, wake)
+                          startup, step_settling, supply, supply_average, system, vddd_last, wake, start_up)
 from measure.waves import MeasureError, read_table
 
 NS = 1e-9
@@ -849,6 +849,21 @@ def test_pgood_start_up_of_known_value(tmp_path):
     assert result["vdda_start_1us_v"] == pytest.approx(TOP, abs=1e-6)
     assert result["t_start_100us_us"] == pytest.approx(85.0, abs=0.6)
     assert result["vdda_start_100us_v"] == pytest.approx(0.85 * TOP, abs=0.02)
+
+
+@pytest.mark.parametrize("ramp_good, delays", [((40.0, 95.0), (39.15, 10.0)), ((95.0, 40.0), (94.15, -45.0))])
+def test_pgood_start_up_delay_after_the_trip(tmp_path, ramp_good, delays):
+    # vdda reaches the 1.53 V trip 0.85 us into the 1 us ramp and 85 us into the 100 us ramp
+    sweep_table(tmp_path, 1.5, 1.4, trip=1.53, ramp_good=ramp_good)
+    result = pgood(tmp_path)
+    assert result["delay_1us_us"] == pytest.approx(delays[0], abs=0.6)
+    assert result["delay_100us_us"] == pytest.approx(delays[1], abs=0.6)
+
+
+def test_pgood_start_up_delay_needs_the_trip_on_the_ramp(tmp_path):
+    sweep_table(tmp_path, 1.5, 1.4)
+    with pytest.raises(MeasureError):
+        start_up(read_table(tmp_path / "pgood.txt"), 1.9)
 
 
 @pytest.mark.parametrize("name, change", [

@@ -25,6 +25,7 @@ committed benches below. Rising trip at ss_cold, tt, ff_hot.
 | one pfet diode fed by a native, detected by a thin nfet (pfets 20 to 80 wide) | 1.16 to 1.39, 1.26 to 1.53, 1.29 to 1.62 | 116 to 262 mV, rising |
 | two pfet diodes on a native sink, detected by the stack's own mirrored current (05v0 native 1/4, pfets 6/6) | 1.520, 1.518, 1.516 (DC) | 4 mV, but picoamperes slow and cold: the detection lags and the ramp's coupling trips it |
 | constant current plus a PTAT voltage (a MOS V_T extrapolated to 0 K) | not built | needs a constant nanoampere current, which the kit gives only at microamperes or with 0.1 to 1 mm of channel |
+| pfet_g5v0d10v5 diode (1/0.5) over nfet_01v8 diode (1/1) at one native's current (DC) | 1.30, 1.38, 1.39; at most 1.45 (ff, -40 C) | not built; see "Speed" below |
 | built: A, two pfet diodes (hvt 150/0.25 over 1v8 150/0.25) on twelve native pairs (03v3), set only; B, two 1/1.5 pfet diodes on a 05v0 native at 13 nA, hold | 1.541, 1.528, 1.524 (bench) | 17 mV |
 
 ## The built detector
@@ -81,3 +82,43 @@ these cases. The vddd sense moves less (1.08 to 1.37 V, and 1.28 V at ff, -40 C)
 current figure reads 1.82 uA on the 1.0 V step down: s crosses the middle slowly on B's picoamperes
 and the inverter on it conducts for some tens of microseconds; the steps before and after read 0.3 to
 0.8 nA.
+
+## Speed
+
+The pgood bench now prints, for each start-up ramp, `delay_1us_us` and `delay_100us_us`: the time from
+the ramp's vdda first reaching the bench's own rising trip (trip_v) to good's first rise; negative if
+good rises before. Runs: `signoff sim signoff/bitco.toml pgood --corner C --out build/runs/pg2_C` on
+the detector of commit b26d9fb (schematic of pgood; core extracted, capacitance only).
+
+| corner | delay, 1 us ramp (us) | delay, 100 us ramp (us) |
+|---|---|---|
+| tt | 1.53 | -0.25 |
+| ss_cold | 331.8 | 255.7 |
+| ff_hot | -0.01 | -0.71 |
+
+A negative delay is good rising before vdda reaches the slow sweep's trip (the ramp's coupling, above).
+The requirement is good within 2 us of the trip, at all three corners: ss_cold misses it by two orders
+of magnitude (doc/failures/pgood-slow-start.md). The detector is unchanged.
+
+Scratch DC runs toward a faster A (schematic, not kept): a two-diode stack is compared against the
+current of one nfet_03v3_nvt 0.42/0.9 at zero gate drive (1.0, 116 and 850 nA at ss_cold, tt and
+ff_hot). The trip is the vdda at which the stack carries that current, at ss, tt and ff from -40 to
+85 C:
+
+| stack | ss -40, 27, 85 C | tt -40, 27, 85 C | ff -40, 27, 85 C |
+|---|---|---|---|
+| pfet_01v8 1/0.5 + nfet_01v8 1/1 | 1.268, 1.292, 1.280 | 1.428, 1.418, 1.386 | 1.548, 1.512, 1.470 |
+| pfet_01v8 1/0.5 + nfet_01v8_lvt 1/1 | 1.182, 1.204, 1.194 | 1.334, 1.322, 1.290 | 1.442, 1.408, 1.366 |
+| pfet_01v8_hvt 1/0.5 + nfet_01v8_lvt 1/1 | 1.292, 1.306, 1.294 | 1.418, 1.404, 1.374 | 1.508, 1.474, 1.436 |
+| pfet_g5v0d10v5 1/0.5 alone | 0.832, 0.810, 0.778 | 0.864, 0.830, 0.794 | 0.878, 0.838, 0.800 |
+| pfet_g5v0d10v5 1/0.5 + nfet_01v8_lvt 1/1 | 1.218, 1.224, 1.210 | 1.298, 1.284, 1.258 | 1.348, 1.322, 1.292 |
+| pfet_g5v0d10v5 1/0.5 + nfet_01v8 1/1 | 1.302, 1.310, 1.298 | 1.392, 1.380, 1.354 | 1.454, 1.428, 1.394 |
+| pfet_g5v0d10v5 1/1 + nfet_01v8 1/1 | 1.404, 1.418, 1.412 | 1.514, 1.508, 1.494 | 1.596, 1.580, 1.566 |
+
+Every native-fed stack rises from ss to ff, because the native's current moves more than the stack's
+thresholds; the highest trip is at ff, -40 C, not at ss_cold. The thick-oxide pfet diode moves least
+(100 mV over all nine cases) and carries the native's current on a few femtofarads, against the present
+stack's 1.5 nA on about 0.3 pF a device. Raising the stack's current sixteen-fold at these widths
+pushes the hot corners into moderate inversion (pfet_g5v0d10v5 + nfet_01v8_lvt: 1.404 V ss_cold, 1.628
+V ff, -40 C, above 1.8 V tt, 85 C), so speed must come from small devices at one native's density, not
+from more current in the same devices.
