@@ -12,8 +12,10 @@ reference units. A scratch copy of the detector with CCA at 2 x 2 um (schematic,
 230 us after the 1 us ramp: the stack's own charge is the rest. The stack is wide because a flat trip
 near 1.53 V needed its pfets at the natives' current density; the speed goes with that density.
 
-Fix, open: the deciding nodes need tens of times the current per gate area slow and cold. In DC
-scratch runs (schematic, stack current equal to one 0.42/0.9 native's at zero gate drive, 1.0 nA
-ss_cold, 850 nA ff_hot), a pfet_g5v0d10v5 diode (1/0.5) over a nfet_01v8 diode (1/1) trips at 1.30,
-1.38 and 1.39 V at ss_cold, tt and ff_hot and at most 1.45 V at any process from -40 to 85 C (ff,
--40 C), with nodes of a few femtofarads. It is not built into pgood yet (doc/runs/pgood-trip.md).
+Fix: A was rebuilt on small devices at a high current density (doc/runs/pgood-trip.md): a
+pfet_g5v0d10v5 diode over a nfet_01v8 diode, 0.42 wide, on four 1/0.9 natives (38 nA each slow and
+cold, where a 0.42/0.9 native carries 1 nA), compared by a mirror against native pairs. wa is low
+whenever A is off, so the alive signals and CCA are gone. The vddd sense then held good back: its
+pull-down MN1 (0.5/4, gate at vddd less a thick V_GS, 0.75 V slow and cold) took 4.6 us to pull s
+down, and is now 2/1. `signoff sim signoff/bitco.toml pgood --corner ss_cold` (run f_pg_ss) gives good
+1.15 us after the 1 us ramp passes the 1.508 V trip, and 0.15 us before on the 100 us ramp.
