@@ -31,12 +31,14 @@ vin_src vin_s 0 0.9
 rinp vin_s vinp 100
 rinn vin_s vinn 100
 
-* The detector answers within microseconds of vddd's trip; the run then holds 25 clocks and settles.
+* The detector answers within 2 us of vddd's trip, then the controller holds 25 clocks and the loop
+* settles.
 .csparam stop = {ramp + 3.1u}
 .csparam step = {ramp / 1000}
 
-* KLU, faster than ngspice's default Sparse 1.3 here, at the same tolerances
-.option klu
+* KLU, faster than ngspice's default Sparse 1.3 here, at the same tolerances, and device bypass,
+* as in the startup bench
+.option klu bypass=1
 
 .control
 set num_threads=1
