@@ -292,10 +292,17 @@ stands in signoff/pending with its figures.
        ff hot, against a fixed 1.25 to 1.55 V window, and a 1.25 V trip at ss_cold ends the wake
        hold where the load can't be biased.
      - binding row (``startup``), estimated
-     - Not built yet. The trip is judged per corner: above the core's lowest working vdda and at
-       most 1.55 V, from a detector that tracks the load's V_SG.
-     - Planned: trip, margin and hysteresis rows from one slow vdda sweep; the startup row at both
-       ramps.
+     - ``pgood`` sets good from a thick-oxide pfet diode over an nfet diode on wide native devices,
+       whose current spread cancels the stack's, and holds it from a second stack on a few
+       nanoamperes, which also sets the falling trip. The rising trip lies at 1.501, 1.508 and
+       1.482 V at tt, ss_cold and ff_hot and from 1.478 to 1.522 V at ff, tt and ss from -40 to
+       85 C; the detector answers within 2 us. The trip's margin over the core's lowest working
+       vdda is not met: the core's outputs keep moving by more than 1 mV with vdda inside the
+       supply range, so their 1 mV point lies at 1.513, 1.648 and 1.781 V (doc/runs/pgood-window.md,
+       doc/runs/pgood-trip.md).
+     - ``pgood_trip``, ``pgood_hysteresis``, ``pgood_current`` and ``pgood_margin`` from one slow
+       vdda sweep at every corner (``pgood_margin`` listed in signoff/pending); ``startup`` and
+       ``pgood_startup`` at both ramps.
    * - P3
      - pd_req falls asynchronously while clk is high, and a static clock gate passes a runt pulse
        that may reach the state flops; a short st_start may be lost.
