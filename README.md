@@ -17,6 +17,12 @@ mirrored into the output fold, so that the errors of the sense tails and of the 
 difference drives the steered share with a current gain of 4.5. A one-shot in the bias generator
 charges the bias nodes hard for 26 to 42 ns after power-down is released, with no static current.
 
+vdda and vddd are separate supplies, each from 1.62 to 1.98 V in either order of size and of ramp.
+The controls cross into vdda through level shifters with no static current, and a self-biased
+detector (`pgood`) holds the analog in power-down with Cf shorted, and the controller in reset, until
+vdda is above its trip of about 1.5 V and vddd is present. In power-down the controller's clock stops
+at its input in a static gate.
+
 The core (`ota`) is drawn by one Magic script and simulated as Magic extracts it, with capacitance
 only. The bias generator, the capacitor network and the latch are simulated as schematics. A
 Verilog-A model of the amplifier, fitted at each corner on those transistors, runs the records too
