@@ -34,6 +34,10 @@ rinp vinp_s vinp 100
 vinn_src vinn_s 0 0.8
 rinn vinn_s vinn 100
 
+* The operating point converges only through ngspice's transient fallback, which leaves the
+* detector's and the latch's nodes a little different each time, so the alternation between analog
+* and event-driven solutions never settles. noopalter takes one analog solution.
+.option noopalter
 .option reltol=1e-4
 * KLU, faster than ngspice's default Sparse 1.3 here, at the same tolerances
 .option klu
