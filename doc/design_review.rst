@@ -331,4 +331,8 @@ stands in signoff/pending with its figures.
      - 12 minutes for each full configuration and 5 for the drawn blocks' configurations, 30 in
        all; the slow ramp's clock starts just below the lowest trip; the variant's core is drawn
        and extracted in its own configuration.
-     - CI's own time, recorded per bench (D6 is its first part).
+     - CI's own time. Not met: ``.ci/run`` on a clean clone of 377ee53 took 33 min 28 s, with the
+       bitco spec group at 1304 s and its faults at 460 s. The longest runs are the 100 us ramps
+       with the clock running (about 10 minutes each at tt and ff_hot, even with the clock started
+       at 1.3 V and device bypass, doc/failures/startup-clocked-ramp-time.md), the power-down runs
+       with the synthesised controller (11 runs of 4 to 5 minutes) and the system runs.

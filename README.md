@@ -72,34 +72,49 @@ under build/netlist/. Sizes come from the kit probes of `python3 sizing/size_ota
 ## Results
 
 <!-- results: typed out by python3 -m measure.table from a run's values.csv -->
-Figures from `.ci/run` on a clean clone of commit 0fcc15e (2026-12-26, 10 min 11 s).
+Figures from `.ci/run` on a clean clone of commit 377ee53 (2026-12-26, 33 min 28 s).
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
 | dc_gain | at least 56 | dB | 65.8 | 65.6 | 62.8 | core extracted | met where run |
 | phase_margin | at least 60 | deg | 86.3 | 92.5 | 86 | core extracted | met where run |
-| settling | at most 100 | ns | 31.9 | 29.8 | 34.2 | core extracted | met where run |
-| wakeup | at most 300 | ns | 66.3 | 65.8 | 98.1 | core extracted | met where run |
-| pd_current | at most 1 | uA | 0.0196 | 0.00311 | 0.159 | core extracted | met where run |
+| settling | at most 100 | ns | 32.2 | 30.2 | 34.4 | core extracted | met where run |
+| wakeup | at most 300 | ns | 68.1 | 64.8 | 96.3 | core extracted | met where run |
+| pd_current | at most 1 | uA | 0.0243 | 0.0114 | 0.0845 | core extracted | met where run |
 | offset | at most 3 | mV | 1.13 | not run | not run | core extracted | met where run |
 | supply_current | at most 560 | uA | 281 | not run | not run | core extracted | met where run |
 | function_typical | at most 0.1 | % | 1.22e-05 | not run | not run | core extracted | met where run |
-| function | at most 0.1 | % | 1.22e-05 | 8.88e-06 | 1.54e-05 | core extracted | met where run |
+| function | at most 0.1 | % | 1.22e-05 | 8.96e-06 | 1.54e-05 | core extracted | met where run |
 | selftest | at least 1 |  | 1 | 1 | 1 | core extracted | met where run |
 | cm_phase_margin | at least 60 | deg | 71.3 | 73.4 | 69.6 | core extracted | met where run |
-| startup | at most 10 | mV | 1.96 | 1.02 | 2.82 | core extracted | met where run |
-| model_settling | at most 15 | % | 0.795 | 0.268 | 0.871 | model against core extracted | met where run |
+| startup | at most 10 | mV | 2.19 | 1.01 | 3.08 | core extracted | met where run |
+| model_settling | at most 15 | % | 0.791 | 0.242 | 0.863 | model against core extracted | met where run |
 | model_wakeups | at most 0 |  | 0 | 0 | 0 | model | met where run |
 | logic_bench | at most 0 |  | 0 | not run | not run | controller RTL around the model | met where run |
 | logic_reset | at most 0 |  | 0 | not run | not run | controller RTL | met where run |
-| flow_setup | at least 0 | ns | 0.303 | not run | not run | routed controller | met where run |
-| flow_hold | at least 0 | ns | 0.156 | not run | not run | routed controller | met where run |
+| flow_setup | at least 0 | ns | 0.342 | not run | not run | routed controller | met where run |
+| flow_hold | at least 0 | ns | 0.101 | not run | not run | routed controller | met where run |
 | flow_violations | at most 0 |  | 0 | not run | not run | routed controller | met where run |
 | ugf | at least 80 | MHz | 91.5 | 102 | 84.8 | core extracted | met where run (stretch) |
-| selftest_timing | at most 1 | clock periods | 0.4 | 0.355 | 0.41 | core extracted | met where run (stretch) |
-| pd_total | at most 1 | uA | 0.764 | 0.633 | 0.98 | core extracted | met where run |
-| mission_sample | at most 1 | % | 0.123 | 0.145 | 0.171 | core extracted | met where run |
-| vocm_mismatch | at most 15 | mV | 9.67 | not run | not run | core extracted | met where run |
+| selftest_timing | at most 1 | clock periods | 0.371 | 0.311 | 0.387 | core extracted | met where run (stretch) |
+| pd_total | at most 1 | uA | 0.0239 | 0.0171 | 0.113 | core extracted | met where run |
+| pd_total_vddd_low | at most 1 | uA | 0.0292 | not run | 0.0937 | core extracted | met where run |
+| pd_total_vddd_high | at most 1 | uA | 0.0226 | 0.0148 | not run | core extracted | met where run |
+| pd_vddd_off | at most 1 | uA | 0.0194 | 0.0086 | 0.0753 | core extracted | met where run |
+| selftest_vddd_high | at least 1 |  | not run | 1 | not run | core extracted | met where run |
+| selftest_vddd_low | at least 1 |  | not run | not run | 1 | core extracted | met where run |
+| startup_vddd_last | at most 10 | mV | 1.9 | 1.03 | 2.75 | core extracted | met where run |
+| startup_wake_hold | at least 245 | ns | 250 | 250 | 250 | core extracted | met where run |
+| vddd_last_wake_hold | at least 245 | ns | 250 | 250 | 250 | core extracted | met where run |
+| pgood_startup | at least 1 |  | 1 | 1 | 1 | core extracted | met where run |
+| mission_sample | at most 1 | % | 0.123 | 0.145 | 0.17 | core extracted | met where run |
+| vocm_mismatch | at most 15 | mV | 8.83 | not run | not run | core extracted | met where run |
+| lshift_delay_up | at most 1 | ns | not run | 0.41 | not run | core extracted | met where run |
+| lshift_delay_down | at most 1 | ns | not run | 0.582 | not run | core extracted | met where run |
+| pgood_trip | at most 1.55 | V | 1.5 | 1.51 | 1.48 | core extracted | met where run |
+| pgood_margin | at least 0 | mV | -148 | -6.7 | -299 | core extracted | missed at tt, ss_cold, ff_hot |
+| pgood_hysteresis | at least 30 | mV | 150 | 61.6 | 119 | core extracted | met where run |
+| pgood_current | at most 50 | nA | 16.9 | 9.9 | 28.6 | core extracted | met where run |
 | ota dc_gain | at least 56 | dB | 65.8 | 65.6 | 62.5 | core extracted | met where run |
 <!-- end of results -->
 
@@ -108,7 +123,8 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives each row's min, typ a
 Rows under `ota` are the core alone (signoff/ota.toml, kind analog); the others are the whole IP
 (signoff/bitco.toml). The netlist column says what each bench's runs simulated, read from the cells
 that signoff wrote beside them: "core extracted" is the core as Magic extracts it, with capacitance
-only, and the bias generator, the capacitor network and the latch as schematics. The sign-off runs
+only, and the bias generator, the capacitor network, the latch, the level shifters and the supply
+detector as schematics. The sign-off runs
 the mismatch rows (offset, vocm_mismatch) with 30 samples at tt only. Longer records are in
 doc/runs/: the crossings of the specification's ranges (core extracted; the margins bench on the
 schematic, since it probes devices), 200 offset samples on the schematic, and the DC gain of 30
@@ -116,8 +132,13 @@ mismatch samples with the core extracted at ff_hot and at the two hot, low-suppl
 (sf_hot_low_supply and ff_hot_low_supply). The model rows compare the model with the transistors (model_settling)
 and run the model alone (model_wakeups); the logic rows run the controller's RTL around the model,
 and the flow rows the routed controller at the kit's slow and fast cell corners. pd_total includes
-the synthesised controller as kit transistors with its clock running; its margin is small at ff_hot,
-where most of it is the charge that the clock-gating cell's own clock inverters move on every edge.
+the synthesised controller as kit transistors with the clock running into the IP; the controller stops
+the clock at its input, so vddd carries 0.03 uA at ff_hot, 85 C. The pgood_margin row is not met and
+stands in signoff/pending: the core's output common mode moves by more than 1 mV with vdda inside the
+supply range, so no trip at or below 1.55 V lies above the point from which it stays within 1 mV
+(doc/runs/pgood-window.md, doc/runs/pgood-trip.md). That run of `.ci/run` took 33 min 28 s, over the
+30-minute aim; the start-up ramps with the clock running, the power-down runs with the synthesised
+controller and the system runs take most of it.
 
 ![The drawn core](doc/img/layout.png)
 
