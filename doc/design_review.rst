@@ -203,9 +203,8 @@ stands in signoff/pending with its figures.
      - binding row (``pd_current``) when vddd sits below vdda
      - pd, rst_cf, sel1 and sel0 enter vdda through four ``lshift`` cells (cross-coupled, no static
        current, every pfet at L 0.25) and pgood leaves through a fifth; no gate of one domain is
-       driven by logic of the other. With vddd at 1.62 V and vdda at 1.98 V the analog draws
-       0.056 uA at ff_hot, 85 C (``signoff sim ... pd --corner ff_hot --at temp=85 --at
-       vddd=1.62``, extracted core).
+       driven by logic of the other. With vddd at 1.62 V and vdda at 1.98 V the whole IP draws
+       0.094 uA at ff_hot, 85 C (row ``pd_total_vddd_low``, CI on 377ee53, core extracted).
      - Rows ``pd_total_vddd_low``, ``pd_total_vddd_high`` and ``pd_vddd_off`` at every corner,
        85 C; ``selftest_vddd_high`` (ss_cold) and ``selftest_vddd_low`` (ff_hot);
        ``lshift_delay_up`` and ``lshift_delay_down`` at ss_cold; the planted fault
