@@ -229,7 +229,7 @@ stands in signoff/pending with its figures.
      - project row (``pd_total``), 2% margin
      - The controller's clock stops at its input in a plain AND gate (sky130_fd_sc_hd__and2_1, clock
        on A) that opens asynchronously when pd_req falls or st_start rises. vddd in power-down fell
-       from 0.821 to 0.009 uA at ff_hot, 85 C.
+       from 0.821 to 0.029 uA at ff_hot, 85 C (row ``pd_total``, CI on 377ee53).
      - ``pd_total`` and its vddd variants at every corner; the logic bench's phase sweeps (P3).
    * - D4
      - The crossings give 57.3 dB at sf_hot_low_supply and 58.5 dB at ff_hot_low_supply without
@@ -321,7 +321,9 @@ stands in signoff/pending with its figures.
      - One budget line an item: analog 0.12 uA, detector 0.05, shifters and latch 0.02,
        controller 0.11.
      - The pd rows print each supply and the vcm pin apart; the analog's line is met at 0.0546 uA
-       (the D5 run: ff_hot, 85 C, extracted core).
+       (the D5 run: ff_hot, 85 C, extracted core, before the detector and shifters went in). In CI
+       on 377ee53 the whole IP reads 0.113 uA at ff_hot, 85 C (0.085 uA vdda with the detector's
+       29 nA, 0.029 uA vddd), under the 0.3 uA goal at every corner and vddd.
    * - P5
      - A second full configuration, five block configurations and a clocked 100 us ramp in two
        supply orders can't fit a 20-minute CI a configuration, and the variant's binding rows need
