@@ -29,12 +29,17 @@ def value_at(x, y, x0):
 
 # TIME DOMAIN
 
+def crossing_indices(y, level, rising):
+    """Indices i at which y crosses level in the given direction between samples i and i + 1."""
+    above = np.asarray(y) > level
+    return np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+
+
 def crossing_time(t, y, level, rising, after=None):
     """First time after `after` at which y crosses level in the given direction, interpolated."""
     t, y = np.asarray(t), np.asarray(y)
     start = 0 if after is None else np.searchsorted(t, after)
-    above = y[start:] > level
-    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    edges = crossing_indices(y[start:], level, rising)
     if edges.size == 0:
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g}")
     i = start + edges[0]
@@ -43,8 +48,7 @@ def crossing_time(t, y, level, rising, after=None):
 
 def rising_edges(t, y, level):
     t, y = np.asarray(t), np.asarray(y)
-    above = y > level
-    edges = np.flatnonzero(above[1:] & ~above[:-1])
+    edges = crossing_indices(y, level, True)
     return t[edges] + (level - y[edges]) * (t[edges + 1] - t[edges]) / (y[edges + 1] - y[edges])
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.figures import (crossing_time, decode_frames, mean_over, min_slope_gain_db, phase_margin,
+from measure.figures import (crossing_indices, crossing_time, decode_frames, mean_over, min_slope_gain_db, phase_margin,
                              rising_edges, settling_time, tian_loop_gain, unity_gain_frequency, value_at)
 from measure.waves import MeasureError, column, read_table
 
@@ -454,12 +454,6 @@ def core_min(table):
     return {"vocm_top_mv": 1e3 * mean_over(t, common, *top), "core_min_v": float(vdda[last + 1])}
 
 
-def logic_crossings(x, level, rising):
-    """Indices i at which x - level changes sign between samples i and i + 1 in the given direction."""
-    above = x > level
-    return np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
-
-
 def at_crossing(sense, out, supply, i):
     """sense interpolated where out crosses half of supply between samples i and i + 1."""
     d0, d1 = out[i] - supply[i] / 2, out[i + 1] - supply[i + 1] / 2
@@ -482,12 +476,12 @@ def detector_sweep(table):
     low = np.flatnonzero((half[:first] < 0) & (supply[:first] > LOGIC_SUPPLY))
     if low.size == 0:
         raise MeasureError("good is never low on the way up")
-    ups = logic_crossings(half[:first + 1], 0, True)
+    ups = crossing_indices(half[:first + 1], 0, True)
     ups = ups[ups >= low[0]]
     if ups.size == 0:
         raise MeasureError("good does not rise on the way up")
     trip = at_crossing(supply, good, supply, ups[-1])
-    downs = last + logic_crossings(half[last:], 0, False)
+    downs = last + crossing_indices(half[last:], 0, False)
     if downs.size == 0 or supply[downs[0]] < LOGIC_SUPPLY:
         raise MeasureError(f"good does not fall on the way down while the supply is above {LOGIC_SUPPLY} V")
     fall = at_crossing(supply, good, supply, downs[0])
@@ -510,8 +504,8 @@ def vddd_trips(table):
         raise MeasureError("good is not low with vdda up and vddd at 0 V")
     if half[peak] <= 0:
         raise MeasureError("good is not high with vddd at its top")
-    ups = start + logic_crossings(half[start:peak + 1], 0, True)
-    downs = peak + logic_crossings(half[peak:], 0, False)
+    ups = start + crossing_indices(half[start:peak + 1], 0, True)
+    downs = peak + crossing_indices(half[peak:], 0, False)
     if downs.size == 0:
         raise MeasureError("good does not fall as vddd falls")
     return {"vddd_trip_v": at_crossing(vddd, good, supply, ups[-1]),
@@ -564,17 +558,13 @@ def start_up(table, trip):
         half = good - supply / 2
         if half[-1] <= 0:
             raise MeasureError(f"good stays low after the {label} ramp")
-        ups = logic_crossings(half, 0, True)
+        ups = crossing_indices(half, 0, True)
         ups = ups[supply[ups] > LOGIC_SUPPLY]
         if ups.size == 0:
             raise MeasureError(f"good never rises on the {label} ramp")
         result[f"t_start_{label}_us"] = 1e6 * at_crossing(t, good, supply, ups[0])
         result[f"vdda_start_{label}_v"] = at_crossing(supply, good, supply, ups[0])
-        reach = np.flatnonzero(supply >= trip)
-        if reach.size == 0:
-            raise MeasureError(f"vdda never reaches the trip {trip:.4g} V on the {label} ramp")
-        k = reach[0]
-        t_trip = t[k] if k == 0 else t[k - 1] + (t[k] - t[k - 1]) * (trip - supply[k - 1]) / (supply[k] - supply[k - 1])
+        t_trip = crossing_time(t, supply, trip, rising=True)
         result[f"delay_{label}_us"] = result[f"t_start_{label}_us"] - 1e6 * t_trip
     return result
 
