@@ -11,7 +11,7 @@ C {opin.sym} -400 120 0 0 {name=p_good lab=good}
 C {opin.sym} -400 160 0 0 {name=p_hold lab=hold}
 T {vdda-good detector: good rises once vdda is above its trip and vddd is above about 1.2 V; hold is its complement.} 0 -700 0 0 0.2 0.2 {}
 T {Self-biased by native devices, which conduct at zero gate drive: no start-up state without current, and iref is not used.} 0 -680 0 0 0.2 0.2 {}
-T {A's stack is a thick-oxide pfet diode over a thin nfet diode at the current of 1/0.9 natives; the pair's V_GS holds its trip between 1.47 and 1.53 V at every process from -40 to 85 C.} 0 -660 0 0 0.2 0.2 {}
+T {A's stack is a thick-oxide pfet diode over a thin nfet diode at the current of 1/0.9 natives; the pair's V_GS holds its trip between 1.47 and 1.53 V at ss, tt and ff from -40 to 85 C.} 0 -660 0 0 0.2 0.2 {}
 T {A sets good and runs at 40 nA (ss, cold) to microamperes (ff, hot), so it answers within 2 us; it is cut once B also reads good. B holds good on 20 nA (ff, hot).} 0 -640 0 0 0.2 0.2 {}
 T {Mirror ratios are set by repeated units (mult), never by width: in weak inversion a wider pfet is not a scaled copy. Every pfet has L >= 0.25.} 0 -620 0 0 0.2 0.2 {}
 T {A: SENSE STACK, POWERED WHILE NOT CONFIRMED} 0 -400 0 0 0.4 0.4 {}

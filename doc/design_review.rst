@@ -6,8 +6,8 @@ cases through the plan by hand and reported only faults that they could show. Th
 gave R1 to R8. A second reading of the plan gave S1 to S4. A review of the first circuit gave
 C1 to C4. Once every row of the specification was met on the extracted core, a review of the built
 IP gave D1 to D7, and a reading of the plan for the IP's edges, the other drawn blocks and the
-folded-cascode variant gave P1 to P5. Each row names the test or run that covers it; figures are in
-the README's table of results.
+folded-cascode variant gave P1 to P5. Later runs of the built IP gave F1. Each row names the test
+or run that covers it; figures are in the README's table of results.
 
 First round
 -----------
@@ -337,3 +337,9 @@ stands in signoff/pending with its figures.
        with the clock running (about 10 minutes each at tt and ff_hot, even with the clock started
        at 1.3 V and device bypass, doc/failures/startup-clocked-ramp-time.md), the power-down runs
        with the synthesised controller (11 runs of 4 to 5 minutes) and the system runs.
+   * - F1
+     - At sf the trip lies above 1.62 V, so at the lowest supply the IP stays powered down; with
+       vddd up and vdda absent, pgood can read high.
+     - no row missed
+     - README and datasheet say so.
+     - No row.

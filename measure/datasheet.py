@@ -311,7 +311,7 @@ PINS = """| pin | direction | level | function |
 | clk | in | vddd logic | latch clock, 100 MHz |
 | cmp_en | in | vddd logic | latch enable |
 | cmp | out | vddd logic | latch decision, high when outp is above outn |
-| pgood | out | vddd logic | both supplies good; low while vdda is below the detector's trip or vddd is absent |
+| pgood | out | vddd logic | both supplies good; low while vdda is below the detector's trip or vddd is absent; with vddd up and vdda too low to power the detector it is undefined and can read high |
 
 | sel1 sel0 | Cin bottom plates |
 |---|---|
@@ -351,7 +351,9 @@ vdda and vddd are independent. Each may lie anywhere from 1.62 to 1.98 V, either
 either may come up first. pd, rst_cf, sel1 and sel0 cross into vdda through level shifters that draw no
 static current, and pgood crosses back into vddd through a fifth. Until vdda is above the detector's trip
 and vddd is present, the detector holds pd and rst_cf high on the vdda side, so the analog sits in
-power-down with Cf shorted whatever the vddd side reads, and pgood low resets the controller. When both
+power-down with Cf shorted whatever the vddd side reads, and pgood low resets the controller. With vddd
+up first, pgood can read high until vdda is high enough to power the detector, so the controller can
+leave reset early and is reset again as vdda rises, dropping a self-test asked for meanwhile. When both
 supplies are good the controller leaves reset and, with pd_req low, runs its 25-clock wake hold before
 rst_cf falls. A supply ramp with power-down released therefore ends as a wake-up does.
 

@@ -20,8 +20,12 @@ charges the bias nodes hard for 26 to 42 ns after power-down is released, with n
 vdda and vddd are separate supplies, each from 1.62 to 1.98 V in either order of size and of ramp.
 The controls cross into vdda through level shifters with no static current, and a self-biased
 detector (`pgood`) holds the analog in power-down with Cf shorted, and the controller in reset, until
-vdda is above its trip of about 1.5 V and vddd is present. In power-down the controller's clock stops
-at its input in a static gate.
+vdda is above its trip of about 1.5 V at the tt, ss and ff corners and vddd is present; with vddd up
+first, pgood can read high until vdda is high enough to power the detector, so the controller can
+leave reset early and is reset again as vdda rises, dropping a self-test asked for meanwhile. At the
+sf corner the trip lies above the 1.62 V minimum supply, so a part there stays in power-down at the
+lowest supply and draws more than the 1 uA power-down limit at 85 C. In power-down the controller's
+clock stops at its input in a static gate.
 
 The core (`ota`) is drawn by one Magic script and simulated as Magic extracts it, with capacitance
 only. The bias generator, the capacitor network and the latch are simulated as schematics. A
@@ -127,7 +131,9 @@ only, and the bias generator, the capacitor network, the latch, the level shifte
 detector as schematics. The sign-off runs
 the mismatch rows (offset, vocm_mismatch) with 30 samples at tt only. Longer records are in
 doc/runs/: the crossings of the specification's ranges (core extracted; the margins bench on the
-schematic, since it probes devices), 200 offset samples on the schematic, and the DC gain of 30
+schematic, since it probes devices), run before the supply detector existed, which now keeps the IP
+in power-down at sf_hot_low_supply, so that it neither wakes nor settles there and draws more than
+1 uA; 200 offset samples on the schematic; and the DC gain of 30
 mismatch samples with the core extracted at ff_hot and at the two hot, low-supply crossings
 (sf_hot_low_supply and ff_hot_low_supply). The model rows compare the model with the transistors (model_settling)
 and run the model alone (model_wakeups); the logic rows run the controller's RTL around the model,

@@ -2,6 +2,8 @@
 
 Runs by `make crossings`, started 2026-12-26 05:25 UTC on commit c47db5a: `signoff sim sweeps/crossings.toml BENCH --corner CORNER` for each bench and corner below, 3 at once. The core is simulated as Magic extracts it, with capacitance only, and the other blocks as schematics; margins probes devices and runs on the schematic (`--schematic`).
 
+Added by hand after the run, not by `make crossings`: these runs predate the supply detector (`pgood`) and the level shifters. The settle, wake and pd benches run the whole IP; with the detector in it, the IP stays in power-down at sf_hot_low_supply, so it neither wakes nor settles there and draws more than 1 uA. The margins, loop and cmloop benches run the amplifier without the detector.
+
 | bench | corner | figures | problems | time |
 |---|---|---|---|---|
 | margins | ss_cold | gain_db 65.64, m1_margin_plus_mv 75.55, m3_margin_plus_mv 237.2, m5_margin_plus_mv 53.21, m7_margin_plus_mv 617.4, m9_margin_plus_mv 164.7, vocm_plus_v 0.8998, m1_margin_minus_mv 78.19, m3_margin_minus_mv 636, m5_margin_minus_mv 48.08, m7_margin_minus_mv 218.3, m9_margin_minus_mv 164.7, vocm_minus_v 0.8998 | none | 4 s |

@@ -30,9 +30,9 @@ committed benches below. Rising trip at ss_cold, tt, ff_hot.
 | two pfet diodes on a native sink, detected by the stack's own mirrored current (05v0 native 1/4, pfets 6/6) | 1.520, 1.518, 1.516 (DC) | 4 mV, but picoamperes slow and cold: the detection lags and the ramp's coupling trips it |
 | constant current plus a PTAT voltage (a MOS V_T extrapolated to 0 K) | not built | needs a constant nanoampere current, which the kit gives only at microamperes or with 0.1 to 1 mm of channel |
 | pfet_g5v0d10v5 diode (1/0.5) over nfet_01v8 diode (1/1) at one 0.42/0.9 native's current (DC) | 1.30, 1.38, 1.39; at most 1.45 (ff, -40 C) | 150 mV, rising |
-| pfet_g5v0d10v5 diode (1/0.5) over nfet_01v8_lvt diode (1/1) at one 1/0.9 native's current (DC) | 1.464, 1.466, 1.470; 1.464 to 1.470 at every process from -40 to 85 C | 6 mV |
+| pfet_g5v0d10v5 diode (1/0.5) over nfet_01v8_lvt diode (1/1) at one 1/0.9 native's current (DC) | 1.464, 1.466, 1.470; 1.464 to 1.470 at ss, tt and ff from -40 to 85 C | 6 mV |
 | A of commit b26d9fb: two pfet diodes (hvt 150/0.25 over 1v8 150/0.25) on twelve native pairs (03v3 0.42/0.9), set only; B, two 1/1.5 pfet diodes on a 05v0 native at 13 nA, hold | 1.541, 1.528, 1.524 (bench) | 17 mV, but 1.698 V at ff, -40 C, and 330 us to answer slow and cold |
-| built: A, a pfet_g5v0d10v5 diode (0.42/0.5) over a nfet_01v8 diode (0.42/1), two units each, on four 1/0.9 natives, compared by a mirror against native pairs, set only; B as before, hold | 1.508, 1.501, 1.482 (bench) | 26 mV; 1.478 to 1.522 V at every process from -40 to 85 C |
+| built: A, a pfet_g5v0d10v5 diode (0.42/0.5) over a nfet_01v8 diode (0.42/1), two units each, on four 1/0.9 natives, compared by a mirror against native pairs, set only; B as before, hold | 1.508, 1.501, 1.482 (bench) | 26 mV; 1.478 to 1.522 V at ss, tt and ff from -40 to 85 C |
 
 The DC rows compare the stack's current with one native's at 1 V of drain; the built detector
 compares it with native pairs, which conduct less, and its thin nfet is the regular one.
