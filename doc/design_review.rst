@@ -338,8 +338,8 @@ stands in signoff/pending with its figures.
        at 1.3 V and device bypass, doc/failures/startup-clocked-ramp-time.md), the power-down runs
        with the synthesised controller (11 runs of 4 to 5 minutes) and the system runs.
    * - F1
-     - At sf the trip lies above 1.62 V, so at the lowest supply the IP stays powered down; with
-       vddd up and vdda absent, pgood can read high.
+     - At sf the detector's trip lies above 1.62 V, so at the lowest supply the IP stays powered
+       down; with vddd up and vdda absent, pgood can read high.
      - no row missed
      - README and datasheet say so.
      - No row.
